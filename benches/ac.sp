@@ -18,24 +18,57 @@ let supply_low = v(vdd) - 0.1
 set supply_low = $&supply_low
 
 * saturation margins of every tail, load and pair at the corner's supply
+let margin_min = 1e6
 let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmgp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmgp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_gm_pair_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_gm_tail_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmtp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmtp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_tia_stage_pair_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_tia_stage_tail_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_tia_stage_load_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xota.xmin.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xota.xmin.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_ota_input_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xota.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_ota_tail_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xbuf.xminp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xbuf.xminp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_buffer_pair_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
 let margin = (abs(@m.xdut.xchannel.xchannel.xbuf.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xbuf.xmtail.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_buffer_tail_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+echo "margin_min_mv = $&margin_min"
+
+* output common mode into the CDR
+let out_cm = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm"
 
 ac dec 40 1e5 2e10
 let ztdb = db(v(outp) - v(outn))

@@ -20,12 +20,13 @@ C {ipin.sym} -600 80 0 0 {name=p_ibtia lab=ibtia}
 C {iopin.sym} -600 120 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p_vss lab=vss}
 T {Gm stage} -300 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -300 -300 0 0 {name=R1P L=9.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 -300 0 0 {name=R1P L=8.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -300 -270 0 1 {name=l2 lab=xp}
 C {lab_pin.sym} -320 -300 0 0 {name=l3 lab=vss}
-T {R1 sets the x common mode near 1.3 V} -260 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -60 -300 0 0 {name=R1N L=9.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R1 sets the x common mode, 1.1 V at
+ss, 85 C, res low and 1.4 V at ff_cold} -260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -60 -300 0 0 {name=R1N L=8.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -60 -330 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} -60 -270 0 1 {name=l5 lab=xn}
 C {lab_pin.sym} -80 -300 0 0 {name=l6 lab=vss}
@@ -86,13 +87,14 @@ C {lab_pin.sym} 620 -160 0 0 {name=l38 lab=xn}
 C {lab_pin.sym} 660 -130 0 1 {name=l39 lab=ts}
 C {lab_pin.sym} 660 -160 0 1 {name=l40 lab=vss}
 T {matches MTP} 700 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MTT L=1 W=168 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MTT L=1 W=252 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l41 lab=ts}
 C {lab_pin.sym} 620 0 0 0 {name=l42 lab=ibtia}
 C {lab_pin.sym} 660 30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l44 lab=vss}
-T {42x the diode} 700 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MTD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {42 fingers of the diode, wide for
+the tail margin at ss, 85 C, res low} 700 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MTD L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l45 lab=ibtia}
 C {lab_pin.sym} 380 0 0 0 {name=l46 lab=ibtia}
 C {lab_pin.sym} 420 30 0 1 {name=l47 lab=vss}

@@ -42,31 +42,31 @@ C {capa.sym} 650 -400 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire cap
 C {lab_pin.sym} 650 -430 0 1 {name=l17 lab=gate_n}
 C {lab_pin.sym} 650 -370 0 1 {name=l18 lab=vss}
 T {Input pair} 0 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MINN L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MINN L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} -20 -100 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 20 -100 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 -70 0 1 {name=l22 lab=tail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=MINP L=0.15 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=MINP L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l23 lab=outn}
 C {lab_pin.sym} 280 -100 0 0 {name=l24 lab=inp}
 C {lab_pin.sym} 320 -100 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 320 -70 0 1 {name=l26 lab=tail}
-T {short L for the lowest Vgs, small W holds
-gm at 0.9 of the load's} 0 -40 0 0 0.2 0.2 {}
+T {short L and W = 10 for a low Vgs, which
+leaves the tail room at ss, 85 C, res low; gain 1.1} 0 -40 0 0 0.2 0.2 {}
 C {capa.sym} 550 -100 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire capacitance" lvs_ignore=open}
 C {lab_pin.sym} 550 -130 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 550 -70 0 1 {name=l28 lab=vss}
 T {Tail and its mirror} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MBIAS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MBIAS L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l29 lab=ib}
 C {lab_pin.sym} -20 120 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 20 120 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MTAIL L=0.5 W=208 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MTAIL L=0.5 W=312 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 280 120 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 320 120 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=l36 lab=vss}
-T {52 fingers of the diode's 4 um give 1.0 mA from 20 uA, the extra two
-making up for the tail's lower Vds. Wide so Vdsat is 0.1 V at ss_cold} 0 180 0 0 0.2 0.2 {}
+T {52 fingers of the diode's 6 um give 1.0 mA from 20 uA, the extra two
+making up for the tail's lower Vds. Wide for a low Vdsat at ss, 85 C} 0 180 0 0 0.2 0.2 {}
