@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl cases sim check test signoff clean
+.PHONY: all netlists rtl cases sim crossings check test signoff clean
 all: netlists rtl
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -42,6 +42,10 @@ cases:
 # whole channel at typical: power-up, trim search and PRBS7
 sim: all
 	signoff sim signoff/rxfe.toml link --corner tt
+
+# each block's shortest bench at the crossings, once and outside CI
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests
