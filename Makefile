@@ -12,8 +12,8 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl cases sim check test signoff clean
-all: netlists rtl
+.PHONY: all netlists rtl layout layout-image cases sim check test signoff clean
+all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -33,6 +33,18 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Cherry-Hooper core, drawn by Magic from the kit's generators
+# Magic exits 0 when its script fails, so the GDS is removed first and checked after.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ch_core.gds
+	$(MAGIC) layout/ch_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/ch_core.gds || { echo "layout script failed, see build/layout/magic.log"; exit 1; }
+
+layout-image: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_core.py build/layout/ch_core.gds doc/img/ch_core_layout.png
 
 # PRBS7 photocurrent of the link bench (committed; this checks that it is current)
 cases:
