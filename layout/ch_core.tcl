@@ -33,8 +33,9 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-# Metal4 tracks, one a net, joined to the blocks by metal3 drops
-array set track {vss 21.0 ts 21.8 gs 22.6 xn 23.4 xp 24.2 yn 25.0 yp 25.8 vdd 26.6}
+# Metal4 tracks, one a net, joined to the blocks by metal3 drops. Each signal track has
+# a supply or a common-mode node beside it, so xp never runs next to xn, nor yp next to yn.
+array set track {vss 21.0 yn 21.8 ts 22.6 yp 23.4 gs 24.2 xp 25.0 vdd 25.8 xn 26.6}
 
 proc drop {net x y {from metal2}} {
     global track reach
@@ -317,20 +318,20 @@ proc resistors {name type x y length count pitch half} {
     return $ends
 }
 
-# sense pairs: RS1 and RS2 from x, RS3 and RS4 from y
+# sense pairs in the order RS1 RS3 RS4 RS2, each pair centred, and xp kept away from xn
 set sx [resistors rs res_high_po_0p35 40 27 39.15 6 0.83 0.125]
 set hi [expr {27 + 19.575 + 1.0}]
 set lo [expr {27 - 19.575 - 1.0}]
-foreach k {1 2 3 4} net {xp xn yp yn} {
+foreach k {1 2 3 4} net {xp yp yn xn} {
     via1 [lindex $sx $k] $hi
     drop $net [lindex $sx $k] $hi
 }
-foreach k {1 2} {via1 [lindex $sx $k] [expr {$lo + 0.5}]}
-foreach k {3 4} {via1 [lindex $sx $k] [expr {$lo - 0.5}]}
-rect metal2 [lindex $sx 1] [expr {$lo + 0.34}] [lindex $sx 2] [expr {$lo + 0.66}]
-rect metal2 [lindex $sx 3] [expr {$lo - 0.66}] [lindex $sx 4] [expr {$lo - 0.34}]
-label_at xcm metal2 [expr {([lindex $sx 1] + [lindex $sx 2]) / 2}] [expr {$lo + 0.5}]
-label_at ycm metal2 [expr {([lindex $sx 3] + [lindex $sx 4]) / 2}] [expr {$lo - 0.5}]
+foreach k {1 4} {via1 [lindex $sx $k] [expr {$lo + 0.5}]}
+foreach k {2 3} {via1 [lindex $sx $k] [expr {$lo - 0.5}]}
+rect metal2 [lindex $sx 1] [expr {$lo + 0.34}] [lindex $sx 4] [expr {$lo + 0.66}]
+rect metal2 [lindex $sx 2] [expr {$lo - 0.66}] [lindex $sx 3] [expr {$lo - 0.34}]
+label_at xcm metal2 40 [expr {$lo + 0.5}]
+label_at ycm metal2 40 [expr {$lo - 0.5}]
 drop vss 40 [expr {27 - 22.22}] metal1
 
 # R1 from vdd to x
