@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl layout layout-image cases sim check test signoff clean
+.PHONY: all netlists rtl layout layout-image cases sim check test signoff signoff-core clean
 all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -64,6 +64,10 @@ signoff: all
 	signoff run signoff/rxfe.toml 2>&1 | tee build/signoff.log
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@case "$$(tail -n 1 build/signoff.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
+
+# the drawn core alone: DRC, LVS, extraction, its loop margin and its planted fault
+signoff-core: all
+	signoff run signoff/ch_core.toml
 
 check: all cases test signoff
 

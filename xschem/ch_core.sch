@@ -134,3 +134,20 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l66 lab=yn}
 C {lab_pin.sym} 1380 30 0 1 {name=l67 lab=ycm}
 C {lab_pin.sym} 1360 0 0 0 {name=l68 lab=vss}
 T {matches RS1} 1420 -20 0 0 0.2 0.2 {}
+C {capa.sym} 100 -360 0 0 {name=Cw3 m=1 value=35f footprint=1206 device="wire capacitance" lvs_ignore=open}
+C {lab_pin.sym} 100 -390 0 1 {name=l69 lab=xp}
+C {lab_pin.sym} 100 -330 0 1 {name=l70 lab=vss}
+T {about 60 um of metal4 track from the
+TIA pair to R1 and RS1, the Gm drain bar
+and the drops} 140 -390 0 0 0.2 0.2 {}
+C {capa.sym} 100 -240 0 0 {name=Cw4 m=1 value=35f footprint=1206 device="wire capacitance" lvs_ignore=open}
+C {lab_pin.sym} 100 -270 0 1 {name=l71 lab=xn}
+C {lab_pin.sym} 100 -210 0 1 {name=l72 lab=vss}
+T {matches Cw3} 140 -250 0 0 0.2 0.2 {}
+C {capa.sym} 100 60 0 0 {name=Cw5 m=1 value=70f footprint=1206 device="well junction" lvs_ignore=open}
+C {lab_pin.sym} 100 30 0 1 {name=l73 lab=gs}
+C {lab_pin.sym} 100 90 0 1 {name=l74 lab=vdd}
+T {Gm pair's p-well on its deep n-well, which the
+n-well ring ties to vdd: 187 um2 and 83 um of edge
+at 1.3 V reverse bias. Magic extracts no such diode,
+so it stays a capacitor here.} 140 40 0 0 0.2 0.2 {}
