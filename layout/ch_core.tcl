@@ -46,7 +46,10 @@ proc drop {net x y {from metal2}} {
     lappend reach($net) $x
 }
 
-# Devices: each is generated at the origin, then moved so its own origin lands on x y
+# Devices: each is generated at the origin, then moved so its own origin lands on x y.
+# With gate contacts on the upper side only (botc 0) the generator puts the diffusion
+# 0.155 um (NMOS) or 0.18 um (PMOS) below the cell's origin, and the ring's metal1
+# 0.475 um below the diffusion, so the rows below are placed by their diffusion centre.
 proc device {name type x y args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
@@ -236,7 +239,8 @@ drop xn 4 27.5
 set ring [expr {[bottom gm] - 0.475}]
 drop gs 0 $ring metal1
 
-# isolation: deep n-well, n-well ring tapped to vdd on its lower side, p-well inside
+# isolation: deep n-well 2 um beyond the tap ring, n-well ring tapped to vdd on its
+# lower side, p-well inside
 set dx 19.245
 set dy0 [expr {$ring - 0.085 - 2.0}]
 set dy1 [expr {[top gm] + 0.785 + 0.085 + 2.0}]
@@ -279,6 +283,8 @@ foreach side {a b} joiner {-6.5 6.5} lift {0 0.6} {
 drop xp -6.5 $far(a,1)
 drop xn 6.5 $far(b,1)
 drop ts -1 40
+
+# the ring's metal1 is on its left side, 0.57 um out from the first strip
 drop vss [expr {[strip tp 0] - 0.57}] 40 metal1
 
 # PMOS loads: interdigitated, sources and dummies on the n-tap ring, gates on cmfb
