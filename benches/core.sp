@@ -51,6 +51,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* common modes at the operating point, which the CMFB loop holds equal
+op
+let x_cm = v(xcm)
+let y_cm = v(ycm)
+echo "x_cm_v = $&x_cm"
+echo "y_cm_v = $&y_cm"
+
 * differential injection: half a unit each side, so the differential source is one unit
 alter vprobe_chp ac = 0.5
 alter vprobe_chn ac = -0.5

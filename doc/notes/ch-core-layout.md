@@ -34,15 +34,15 @@ Extracted wiring is 367 fF in all (`ch_core.wiring_fF`). The signal nodes carry 
 
 The `core` bench holds the extracted core between two TIAs at their trip points, with the CMFB amplifier closing its loop, the buffer into the 50 fF CDR load as its load, and the bias cell feeding all three. The TIA stage's loop is broken at `fbp` and `fbn` and measured by Tian's method, as in `loops`.
 
-| Corner | core_pm (deg) | Unity gain (MHz), extracted | Unity gain (MHz), schematic without wire loads |
-|---|---|---|---|
-| tt | 82.3 | 2000 | 3980 |
-| ss_cold | 82.2 | 1830 | 3640 |
-| ss_hot | 81.9 | 1700 | 3420 |
-| ff_cold | 83.2 | 2430 | 4760 |
-| ff_hot | 84.0 | 2210 | 4380 |
+| Corner | core_pm, extracted (deg) | Unity gain, extracted (MHz) | core_pm, schematic without wire loads (deg) | Unity gain, schematic (MHz) |
+|---|---|---|---|---|
+| tt | 82.3 | 2040 | 82.7 | 3980 |
+| ss_cold | 82.2 | 1860 | 81.6 | 3640 |
+| ss_hot | 81.9 | 1730 | 81.8 | 3420 |
+| ff_cold | 83.2 | 2480 | 84.1 | 4760 |
+| ff_hot | 84.0 | 2250 | 84.9 | 4380 |
 
-The loop's unity gain halves with the drawn wiring, and the margin stays above 80 deg. `signoff run signoff/ch_core.toml` takes about 6 s of wall time, including the planted missing contact.
+The loop's unity gain halves with the drawn wiring, and the margin stays above 80 deg. The bench also prints the x and y common modes, which the CMFB loop holds within 2 mV of each other (1.36 V at tt). `signoff run signoff/ch_core.toml` takes 6 to 9 s of wall time, including the planted missing contact.
 
 ## Failures met
 
