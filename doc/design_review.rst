@@ -4,9 +4,10 @@ Design review
 The plan of the receive front end was reviewed before any circuit was drawn, by
 working concrete cases through it against the specification, with calculations from
 the kit's model files and no simulation. A second review of the plan followed with
-three more cases. Each finding below keeps
-its failing case, how serious it was, what was changed, and the bench or row that now
-shows it. No requirement was eased.
+three more cases (S1 to S3). The average-photocurrent loop added to mend S1 had a review
+of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Each
+finding below keeps its failing case, how serious it was, what was changed, and the bench
+or row that now shows it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +81,10 @@ shows it. No requirement was eased.
        ones near +80 mV, so a CDR input that slices at zero reads every bit as 1. The
        link bench slices at the mean, about 42 mV, and sees no error.
      - serious
-     - Not fixed yet. The channel passes the average photocurrent to its output, so
-       either the CDR removes the average or the channel needs an average-photocurrent
-       cancellation loop.
-     - ``link`` also slices at zero differential and prints ``bit_errors_at_zero``.
-       The row ``slicing_at_zero`` is unmet and on the pending list.
+     - ``dc_cancel``, a slow loop that sinks the average photocurrent from ``pd`` once
+       the search is done, so the eye is centred on zero differential.
+     - ``link`` judges its bit errors, jitter and eye at zero differential, and the
+       row ``slicing_at_zero`` holds ``bit_errors_at_zero`` at 0 at every corner.
    * - S2
      - If ``iref`` settles after reset is released, the search runs while the DAC and
        the CMFB OTA have no current, every decision agrees, and the code ends at 0 or
@@ -103,3 +103,118 @@ shows it. No requirement was eased.
      - The start-up branch is sized to start the cell from rest.
      - ``startup_slow`` ramps the supply over 1 ms at every corner, and the row
        ``startup_slow_ramp`` fails unless every tail reaches half its typical current.
+   * - L1
+     - A search that ends at -3 mV leaves the sink off after ``blank`` falls, so the
+       integrator ramps to its rail in the dark and takes about 2 us per 0.3 V of windup
+       to come back once light appears.
+     - serious
+     - A clamp holds the integrator's output at the sink's edge of conduction, in the
+       dark as during ``blank``.
+     - ``acquire`` (the DAC one step either side of the best code, 20 us of dark, then
+       10 uA of light) and the row ``acquisition``, at most 6 us at every corner.
+   * - L2
+     - A first-order loop needs ln 19 time constants to bring 38 mV within 2 mV, 15.6 us
+       at the planned 30 kHz floor of the cutoff.
+     - serious
+     - The cutoff is 100 to 250 kHz at every corner, with the integrator's gm set by a
+       ``res_high_po`` degeneration so that it follows R C alone.
+     - ``ac`` prints ``f_low_khz`` with 10 uA of light, held by the row ``low_cutoff``;
+       ``acquire`` as for L1.
+   * - L3
+     - With ``pd`` at 0.6 V and 30 kOhm of degeneration the sink tops out near 15 uA,
+       leaving up to 19 mV at the output.
+     - serious
+     - ``pd`` sits at the TIA's trip point, 0.94 V or more, and the sink is degenerated
+       by about 9 kOhm.
+     - ``light`` prints the output mean with 50 uA of steady light 100 mV below the
+       supply, held within 2 mV by the row ``light_range``; ``noise`` runs at 10 uA.
+   * - L4
+     - The loop centres the eye on the integrator's own offset, which the search never
+       trims. A latch-sized pair and 40 dB of gain left up to 8.8 mV.
+     - serious
+     - The integrator's input pair is 320 um^2 a side, and its gain is about 46 dB.
+     - ``light`` with 10 uA of steady light in the 12-sample mismatch run at every corner,
+       held to 12 mV by the row ``light_offset``.
+   * - L5
+     - The noise budget left out the integrator, whose input noise reaches the input as
+       e_n f_u / (Zt f) below the loop's unity gain.
+     - minor
+     - The budget covers the whole loop, and ``noise`` runs with 10 uA of light as well as
+       dark, the worse being the figure.
+     - The row ``noise`` on ``noise.irn_ua``.
+   * - L6
+     - All the time added to ``link`` carried PRBS, so its CPU time grew at least three
+       times.
+     - minor
+     - The light is held at its steady mean from ``done`` until 5.5 us later, then PRBS7
+       runs with 32 lead-in bits before the two judged periods.
+     - The CPU time of each bench at tt, in the project's overview.
+   * - C1
+     - At ss, 1.71 V, 85 C with the poly resistors low, the buffer tail sat 56 mV into
+       triode and the TIA-stage tail had 12 mV, while ``headroom`` read -0.22 dB because
+       the gain rose as the tail left saturation.
+     - serious
+     - R1 is 15% shorter, the TIA-stage and buffer tails are 1.5 times wider, and the
+       buffer pair is 10 um wide, so the x common mode rises and the tails need less.
+     - ``ac`` prints ``margin_min_mv``, held at 50 mV or more by the row
+       ``saturation_margin``, and that crossing is the channel's own corner
+       ``ss_hot_rlow``.
+   * - C2
+     - The output common mode ran from 0.89 V to 1.31 V across the corners, outside the
+       CDR input range the overview then gave.
+     - minor
+     - The output range is given as 0.85 to 1.35 V, where the buffer's LVT diode loads
+       put it at every corner.
+     - ``ac`` prints ``out_cm_v``, held within 0.85 to 1.35 V by the row
+       ``output_common_mode``.
+   * - C3
+     - ``link`` and ``trim_late`` ran with no mismatch, so the search always ended at
+       code 7 and their offset rows passed even with a wrong first decision.
+     - serious
+     - ``link`` carries a dark current worth about +15 mV at the output and
+       ``trim_late`` one worth about -15 mV, both within the DAC's reach.
+     - The rows ``link_offset`` and ``offset_late_iref``.
+   * - C4
+     - Over the 60 trim samples, 34 ended on another code than the one the same sample's
+       DAC staircase called best, and 17 outside half a step plus the latch's offset.
+     - serious
+     - See the design note on the search's decisions.
+     - ``trim`` steps the same sample through its staircase after the search and prints
+       ``code_error``, held at 1 step or less by the row ``search_code``; the row
+       ``latch_offset`` judges the latch at each corner's output common mode.
+   * - C5
+     - At the res-low crossings the DAC step was 2.6 to 3.2 mV, a reach of about
+       +-19 mV against an untrimmed 3 sigma of +-27 mV.
+     - serious
+     - See the design note on the DAC's reach.
+     - ``offset_trimmed`` and ``dac_step`` run once with 12 samples at the res-low
+       crossings, recorded in that note.
+   * - C6
+     - ``dac_step`` bounds only the largest step, so a DAC with a negative step passed.
+     - minor
+     - A row on the smallest step.
+     - The row ``dac_monotonic`` on ``dac.step_min_mv``.
+   * - C7
+     - ``startup`` compared each trace with its own final value, so it passed any
+       operating point that stopped moving.
+     - serious
+     - The end of the fast ramp is also judged by every bias-fed tail's current.
+     - The row ``startup_tails`` on ``startup.tail_min_pct``.
+   * - C8
+     - The loop, link and start-up post-processing scripts had no tests.
+     - minor
+     - Known-answer and garbled-input tests for each.
+     - The measurement tests run by CI.
+   * - C9
+     - The Gm pair's p-well junction, the x nodes' wiring, the dummy TIA's own loop and
+       the dummy's photodiode replica (in the channel netlist, out of LVS's sight) were
+       not modelled.
+     - minor
+     - The core is drawn and simulated as its extraction, the replica capacitor is a leaf
+       of its own, and ``loops`` opens the dummy TIA's loop too.
+     - Every row with the core extracted; the row ``tia_dummy_pm``.
+   * - C10
+     - Pending rows for facts of the plan and the tool notes failed nothing.
+     - minor
+     - Removed; the facts are in the design notes.
+     - The pending list, which holds only unmet rows and parts not built.
