@@ -1,4 +1,4 @@
-CELLS := tia ch_core cmfb_ota obuf offset_dac sa_latch bias
+CELLS := tia ch_core cmfb_ota obuf offset_dac sa_latch bias dc_cancel pd_replica
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds the SKY130 kit)
 endif

@@ -1,14 +1,13 @@
 * Receive front end channel
 
 * Channel with its loop ports brought out, for the loop-gain bench
-.subckt rxfe_open pd iref code3 code2 code1 code0 half strobe cmp outp outn vdd vss
-+ tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in
+.subckt rxfe_open pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
++ tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in dummy_in dummy_fb dc_ctl dc_gate
 
 * main and dummy TIA
 xtia pd tia_fb tia_out vdd vss tia
-xdummy dummy_in dummy_in dummy_out vdd vss tia
-* photodiode and pad at the dummy's input
-xcdummy dummy_in vss sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+xdummy dummy_in dummy_fb dummy_out vdd vss tia
+xreplica dummy_in vss pd_replica
 
 * offset DAC into both TIA inputs
 xdac code3 code2 code1 code0 half pd dummy_in ib_dac vdd vss offset_dac
@@ -21,7 +20,10 @@ xota ycm xcm cmfb_out ib_ota vdd vss cmfb_ota
 xbuf yp yn outp outn ib_buf vdd vss obuf
 xlatch outp outn strobe cmp vdd vss sa_latch
 
-xbias iref ib_gm ib_tia ib_buf ib_ota ib_dac vdd vss bias
+* average-photocurrent loop, sinking from pd
+xdc outp outn blank ib_dc dc_ctl dc_gate pd vdd vss dc_cancel
+
+xbias iref ib_gm ib_tia ib_buf ib_ota ib_dac ib_dc vdd vss bias
 
 * wiring between blocks
 cw_pd pd vss 10f
@@ -42,16 +44,19 @@ cw_code2 code2 vss 10f
 cw_code1 code1 vss 10f
 cw_code0 code0 vss 10f
 cw_half half vss 10f
+cw_blank blank vss 10f
+cw_dc_ctl dc_ctl vss 10f
 cw_ib_gm ib_gm vss 10f
 cw_ib_tia ib_tia vss 10f
 cw_ib_buf ib_buf vss 10f
 cw_ib_ota ib_ota vss 10f
 cw_ib_dac ib_dac vss 10f
+cw_ib_dc ib_dc vss 10f
 cw_iref iref vss 10f
 .ends rxfe_open
 
 * Channel as used: every loop closed
-.subckt rxfe pd iref code3 code2 code1 code0 half strobe cmp outp outn vdd vss
-xchannel pd iref code3 code2 code1 code0 half strobe cmp outp outn vdd vss
-+ pd x_p x_n x_p x_n cmfb cmfb rxfe_open
+.subckt rxfe pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
+xchannel pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
++ pd x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc rxfe_open
 .ends rxfe

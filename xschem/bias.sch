@@ -10,8 +10,9 @@ C {opin.sym} -600 -320 0 0 {name=p_ibtia lab=ibtia}
 C {opin.sym} -600 -280 0 0 {name=p_ibbuf lab=ibbuf}
 C {opin.sym} -600 -240 0 0 {name=p_ibota lab=ibota}
 C {opin.sym} -600 -200 0 0 {name=p_ibdac lab=ibdac}
-C {iopin.sym} -600 -160 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -600 -120 0 0 {name=p_vss lab=vss}
+C {opin.sym} -600 -160 0 0 {name=p_ibdc lab=ibdc}
+C {iopin.sym} -600 -120 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -600 -80 0 0 {name=p_vss lab=vss}
 T {Constant-gm core} -300 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -340 0 0 {name=MP1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -370 0 1 {name=l1 lab=vdd}
@@ -146,3 +147,9 @@ T {sources ibota} 1180 0 0 0 0.2 0.2 {}
 C {capa.sym} 1120 160 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire capacitance" lvs_ignore=open}
 C {lab_pin.sym} 1120 130 0 1 {name=l84 lab=po}
 C {lab_pin.sym} 1120 190 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 20 0 0 {name=MI6 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 -10 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1340 20 0 0 {name=l87 lab=po}
+C {lab_pin.sym} 1380 50 0 1 {name=l88 lab=ibdc}
+C {lab_pin.sym} 1380 20 0 1 {name=l89 lab=vdd}
+T {sources ibdc, 10 uA} 1420 0 0 0 0.2 0.2 {}

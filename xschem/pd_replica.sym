@@ -1,0 +1,18 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=in dir=inout}
+B 5 137.5 -2.5 142.5 2.5 {name=vss dir=inout}
+P 4 5 -100 -20 100 -20 100 20 -100 20 -100 -20 {}
+L 4 -140 0 -100 0 {}
+T {in} -95 -6 0 0 0.2 0.2 {}
+L 4 100 0 140 0 {}
+T {vss} 95 -6 0 1 0.2 0.2 {}
+T {@symname} -40 30 0 0 0.25 0.25 {}
+T {@name} -100 -40 0 0 0.2 0.2 {}
