@@ -1,4 +1,4 @@
-AC transimpedance of the receive front end, at the corner's supply and 100 mV below
+AC transimpedance of the receive front end, at the corner's supply and 100 mV below, and its low cutoff
 .include $ROOT/spice/rxfe.spice
 .include $ROOT/benches/fixture.spice
 
@@ -7,8 +7,8 @@ vdig vdig 0 {vdd}
 iiref 0 iref 10u
 iph 0 src dc 0 ac 1
 
-* DAC at code 8 with the half step off, latch idle
-xdut src iref vdig 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
+* DAC at code 8 with the half step off, latch idle, blank low
+xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 
 .control
 set num_threads=1
@@ -64,7 +64,64 @@ echo "margin_buffer_tail_mv = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
+
+* the average loop's devices with 10 uA of light, where the loop works
+set margin_min = $&margin_min
+alter iph dc = 10u
+op
+let margin_min = $margin_min
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmia.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmia.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_pair_a_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmib.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmib.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_pair_b_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_mirror_a_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_mirror_b_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_loop_tail_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xmg.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xmg.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_transconductor_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let margin = (abs(@m.xdut.xchannel.xchannel.xdc.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xdc.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_loop_sink_mv = $&margin"
+if margin < margin_min
+  let margin_min = margin
+end
+let ctl_v = v(xdut.xchannel.dc)
+echo "loop_ctl_v = $&ctl_v"
 echo "margin_min_mv = $&margin_min"
+
+* low cutoff: the average loop closed on 10 uA of light
+ac dec 40 1e3 1e8
+let zt_light = db(v(outp) - v(outn))
+meas ac zt_mid find zt_light at=1e7
+let zt_rel_light = zt_light - zt_mid + 3
+meas ac f_low when zt_rel_light=0 rise=1
+let f_low_khz = f_low / 1e3
+echo "zt_mid_dbohm = $&zt_mid"
+echo "f_low_khz = $&f_low_khz"
+
+* the rest in the dark
+alter iph dc = 0
+op
 
 * output common mode into the CDR
 let out_cm = (v(outp) + v(outn)) / 2

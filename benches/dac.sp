@@ -13,8 +13,10 @@ vcode1 dcode1 0 0
 vcode0 dcode0 0 0
 vhalf dhalf 0 0
 vstrobe dstrobe 0 0
+* blank high as in the search, so the average loop's sink is off
+vblank dblank 0 {vdd}
 
-xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe cmp outp outn vdd vdig 0 bench_channel
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0 bench_channel
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Phase margins and the CMFB unity-gain frequency from the loops bench's Tian runs."""
+"""Phase margins and unity-gain frequencies from the loops bench's Tian runs."""
 
 import os
 import sys
@@ -27,11 +27,9 @@ def loop(folder, name):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    cmfb = loop(folder, "cmfb")
-    tia = loop(folder, "tia")
-    ch = loop(folder, "ch")
     figures = {}
-    for name, margin in (("cmfb", cmfb), ("tia", tia), ("ch", ch)):
+    for name in ("cmfb", "tia", "tia_dummy", "ch", "dc"):
+        margin = loop(folder, name)
         figures[f"{name}_pm_deg"] = margin["pm_deg"]
         figures[f"{name}_dc_gain"] = margin["dc_gain"]
         if margin["ugf_hz"] is not None:

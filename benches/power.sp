@@ -9,7 +9,7 @@ iiref 0 iref 10u
 iph 0 src dc 0
 
 * DAC at code 8 with the half step off, latch idle
-xdut src iref vdig 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
+xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 
 .save v(vdd) i(vsup)
 .control

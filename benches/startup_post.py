@@ -25,6 +25,7 @@ TAILS = [
     ("dac_sink", 9.13e-6),
     ("tia_main", None),
     ("tia_dummy", None),
+    ("loop_bias", 9.17e-6),
 ]
 
 

@@ -7,8 +7,9 @@ vdig vdig 0 pwl(0 0 1m {vdd})
 iiref 0 iref pwl(0 0 1m 10u)
 iph 0 src dc 0
 
-* DAC at code 8 with the half step off, latch idle
-xdut src iref vdig 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
+* DAC at code 8 with the half step off, latch idle, and blank high, as the
+* trim logic holds it from reset until the search ends
+xdut src iref vdig 0 0 0 0 0 vdig cmp outp outn vdd vdig 0 bench_channel
 
 * every tail, the CMFB load and both TIAs
 .save
@@ -21,6 +22,7 @@ xdut src iref vdig 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 + @m.xdut.xchannel.xchannel.xbias.xmi2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xtia.xmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xdummy.xmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xchannel.xchannel.xdc.xmb.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
 set wr_singlescale
@@ -36,5 +38,6 @@ wrdata tails.txt
 + @m.xdut.xchannel.xchannel.xbias.xmi2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xtia.xmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xdummy.xmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xchannel.xchannel.xdc.xmb.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -11,8 +11,8 @@ iph 0 src dc 0
 vclk clk 0 pulse(0 1.8 5n 0.1n 0.1n 6.33n 12.86n)
 vrst rst_n 0 pwl(0 0 1.6u 0 1.601u 1.8)
 
-xlogic clk rst_n cmp dcode3 dcode2 dcode1 dcode0 dhalf dstrobe blank done trim_logic
-xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe cmp outp outn vdd vdig 0 bench_channel
+xlogic clk rst_n cmp dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank blank done trim_logic
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0 bench_channel
 
 .save v(outp) v(outn) v(done) v(dcode3) v(dcode2) v(dcode1) v(dcode0)
 .control

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import acquire_post  # noqa: E402
 import dac_post  # noqa: E402
 import measure  # noqa: E402
 
@@ -258,6 +259,49 @@ def test_unsettled_trace_fails():
     t = np.linspace(0, 5e-6, 2001)
     with pytest.raises(measure.MeasureError, match="not settled"):
         measure.settle_time(t, {"ramp": t * 1e6}, {"ramp": 0.01}, 1e-6)
+
+
+# Acquisition of the average loop: dark, then light that the loop removes with time constant tau
+
+def acquire_run(path, tau, dark=-3e-3, jump=46e-3, final=0.5e-3):
+    t = np.linspace(0, 28.5e-6, 28501)
+    light = acquire_post.LIGHT_S
+    v = np.where(t < light, dark, final + (jump + dark - final) * np.exp(-(t - light) / tau))
+    lines = [" time v(out_diff)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(t, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_acquisition_of_a_known_loop(tmp_path):
+    tau = 1e-6
+    acquire_run(tmp_path / "run.txt", tau)
+    settle, dark, final = acquire_post.acquisition(tmp_path / "run.txt")
+    assert settle == pytest.approx(tau * np.log((46e-3 - 3e-3 - 0.5e-3) / 2e-3), rel=0.02)
+    assert dark == pytest.approx(-3e-3, abs=1e-5)
+    assert final == pytest.approx(0.5e-3, abs=3e-5)
+
+
+@pytest.mark.parametrize("taus", [(0.4e-6, 1e-6), (1e-6, 0.4e-6)])
+def test_acquisition_reports_the_slower_run(tmp_path, monkeypatch, capsys, taus):
+    acquire_run(tmp_path / "acquire_low.txt", taus[0])
+    acquire_run(tmp_path / "acquire_high.txt", taus[1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    acquire_post.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["acquire_us"]) == pytest.approx(np.log(42.5 / 2), rel=0.02)
+
+
+def test_acquisition_of_a_short_run_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(out_diff)\n 0 0\n 1e-6 0\n 2e-6 0\n")
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        acquire_post.acquisition(path)
+
+
+def test_acquisition_of_a_garbled_run_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(out_diff) v(done)\n 0 0 0\n 1e-6 0 0\n")
+    with pytest.raises(measure.MeasureError, match="expected time"):
+        acquire_post.acquisition(path)
 
 
 # Files

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Writes the link bench's photocurrent: PRBS7 at 622.08 Mb/s, 0 to 20 uA, 100 ps edges.
 
+The light holds its 10 uA mean from the start (the bench keeps it dark until the
+search is done), so the average loop has settled when the pattern begins.
+
 Outputs prbs7_link.spice (a PWL source whose volts are the photocurrent in amperes)
 and prbs7_link.json (the bits and their timing, for the eye measurement).
 """
@@ -9,8 +12,8 @@ import json
 from pathlib import Path
 
 BIT_RATE = 622.08e6
-START_S = 2.5e-6            # after the supply ramp, reset and the trim search
-LEAD_IN_BITS = 16
+START_S = 7.92e-6           # 5.5 us after the search is done, at 2.42 us
+LEAD_IN_BITS = 32
 PERIODS = 2
 HIGH_A = 20e-6
 EDGE_20_80_S = 100e-12
@@ -34,12 +37,13 @@ def main():
     unit = 1.0 / BIT_RATE
     ramp = EDGE_20_80_S / 0.6
 
-    points = [(0.0, 0.0)]
-    level = 0
+    mean = HIGH_A / 2
+    points = [(0.0, mean)]
+    level = None
     for index, bit in enumerate(bits):
         edge = START_S + index * unit
         if bit != level:
-            points.append((edge - ramp / 2, level * HIGH_A))
+            points.append((edge - ramp / 2, mean if level is None else level * HIGH_A))
             points.append((edge + ramp / 2, bit * HIGH_A))
             level = bit
     end = START_S + len(bits) * unit
