@@ -3,14 +3,15 @@
 koslinkfrontend is the receive front end of a 622.08 Mb/s optical link on SKY130, running from one 1.8 V supply. It turns the photocurrent of an external photodiode into a differential voltage for the clock-and-data-recovery (CDR) block, DC-coupled from input to output. An inverter-based shunt-feedback TIA and its matched dummy feed a split Cherry-Hooper amplifier, whose Gm stage and feedback TIA stage sit side by side between the rails, so the chain keeps working at 1.71 V when slow and cold. A common-mode loop holds the TIA stage's output common mode at its input's, so no DC current flows in its feedback resistors. A signed 4-bit offset DAC at the two TIA inputs is set once after reset by a successive-approximation search that reads the output through a StrongARM latch.
 
 ```
- pd ──┬─────────────► tia (main) ──tia_out──┐
-      │                                     ├─► ch_core ──yp/yn──► obuf ──outp/outn──► CDR (50 fF each)
- offset_dac ────────► tia (dummy) ─dummy_out┘     ▲   │ xcm, ycm          │
-  ▲  each cell steers its current               cmfb ◄── cmfb_ota ◄──┘            ▼
-  │  to the main or the dummy input                                     sa_latch ──cmp──┐
-  └──── code[3:0], half ◄───────────────── trim_sar ◄──────────────────────────────────┘
-                                            └── strobe ─► sa_latch,  blank ─► photodiode
- bias: constant-gm cell ─► Gm, TIA-stage and buffer tails;  iref ─► OTA tail and DAC
+ pd ──┬┬────────────► tia (main) ──tia_out──┐
+      ││                                    ├─► ch_core ──yp/yn──► obuf ──outp/outn──┬──► CDR (50 fF each)
+      │└◄── dc_cancel (off while blank) ◄───┼────────────────────────────────────────┤
+ offset_dac ────────► tia (dummy) ─dummy_out┘     ▲   │ xcm, ycm          │          ▼
+  ▲  each cell steers its current               cmfb ◄── cmfb_ota ◄──┘           sa_latch ──cmp──┐
+  │  to the main or the dummy input                                                              │
+  └──── code[3:0], half ◄───────────────── trim_sar ◄────────────────────────────────────────────┘
+                                            └── strobe ─► sa_latch,  blank ─► dc_cancel, photodiode
+ bias: constant-gm cell ─► Gm, TIA-stage and buffer tails;  iref ─► OTA tail, DAC and dc_cancel
 ```
 
 The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.spice`, the search is `rtl/trim_sar.sv`, and the benches are plain ngspice decks in `benches/`. The design review, with the test or run that covers each finding, and the design notes are under `doc/`.
@@ -25,11 +26,12 @@ The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.sp
 | `code[3:0]`, `half` | input | offset DAC code and the half-step cell, from `trim_sar` |
 | `strobe` | input | latch clock; the latch resets while it is low |
 | `cmp` | output | latch decision, 1 when `outp` was above `outn` at the rising edge of `strobe` |
+| `blank` | input | from `trim_sar`; while high, the average-photocurrent loop is held with its sink off |
 | `vdd`, `vss` | supply | 1.8 V (1.71 to 1.89 V) and ground |
 
 `trim_sar` adds `clk` (77.76 MHz, the CDR's 622.08 MHz reference divided by 8), `rst_n`, `blank` and `done`. `rst_n` must rise only once both the supply and `iref` have settled, because the search runs once and a search made without `iref` keeps a wrong code until the next reset. `blank` is high from reset until the search ends, and the photodiode must stay dark while it is high.
 
-The channel passes the average photocurrent to its output: with the offset trimmed to zero in the dark, zeros sit near 0 mV and ones about 75 mV above them. The CDR input, or the later limiting amplifier's offset loop, must therefore slice at the middle of the eye. A plain slicer at zero differential reads every bit as a one, and the row `slicing_at_zero` stays open until the channel cancels the average itself.
+Light adds current in one direction only, so with the offset trimmed to zero in the dark the ones would sit about 90 mV above the zeros and a CDR slicing at zero differential would read every bit as a one. The average-photocurrent loop `dc_cancel` integrates the output and sinks the average from `pd`, which centres the eye on zero and sets the channel's low cutoff near 150 kHz. It is held off while `blank` is high, so the search sees the dark offset alone.
 
 ## Results
 
@@ -61,7 +63,7 @@ Every figure below is from the schematic (no layout is extracted yet) and comes 
 
 The last six rows are the project's own, from the design review. The rows for the real-number model, the trim logic's bench, reset test and flow have no bench yet and stand on the pending list, with the bit errors at zero differential and the buffer's output common mode at the fast corners (1.31 V at ff_hot, above the 1.2 V of the CDR input range).
 
-CPU time of one run of each bench at tt, from `signoff sim signoff/rxfe.toml BENCH --corner tt --samples 0` on an 8-core machine: `ac` 2 s, `noise` 2 s, `loops` 3 s, `startup` 6 s, `startup_slow` 3 s, `power` 3 s, `dac` 3 s, `trim` 18 s, `trim_late` 26 s, `latch` 10 s and `link` 46 s. Each is within the planned figure for its bench.
+CPU time of one run of each bench at tt, from `signoff sim signoff/rxfe.toml BENCH --corner tt --samples 0` on an 8-core machine: `ac` 2 s, `noise` 2 s, `loops` 3 s, `light` 1.5 s, `acquire` 12 s, `startup` 5 s, `startup_slow` 3 s, `power` 2 s, `dac` 3 s, `trim` 12 s, `trim_late` 26 s, `latch` 10 s and `link` 88 s. Each is within the planned figure for its bench.
 
 ## Building and testing
 
