@@ -43,8 +43,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} -300 -160 0 0 {name=RSA L=76 model=res_hig
 C {lab_pin.sym} -300 -190 0 1 {name=l15 lab=sa}
 C {lab_pin.sym} -300 -130 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} -320 -160 0 0 {name=l17 lab=vss}
-T {20 kOhm each side sets the
-integrator's gm near 1/40 kOhm;
+T {18 kOhm each side sets the
+integrator's gm near 2/(RSA + RSB);
 1.41 um wide to match} -240 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -160 0 0 {name=RSB L=76 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -190 0 1 {name=l18 lab=sb}

@@ -6,9 +6,9 @@
 
 | Part | Devices | Size | Why |
 |---|---|---|---|
-| Input resistors | RIA, RIB, `res_high_po_0p35` | 100 kΩ | keep the pair's 1 pF of gate off the outputs |
+| Input resistors | RIA, RIB, `res_high_po_0p35` | 100 kΩ | keep the pair's gate capacitance off the outputs |
 | Input pair | MIA, MIB, `nfet_01v8_lvt` | W = 20, L = 16 µm | 320 µm² a side for σ ≈ 0.5 mV, long for output resistance, LVT for 0.85 V of input common mode |
-| Degeneration | RSA, RSB, `res_high_po_1p41` | 18 kΩ each | gm ≈ 1/(RSA + RSB + 2/gm), 13 µS at tt |
+| Degeneration | RSA, RSB, `res_high_po_1p41` | 18 kΩ each | gm_int ≈ 2/(RSA + RSB + 2/gm), 26 µS at tt |
 | Tail | MT, switched by MTS | 9 µA at tt | from the new 10 µA branch `ibdc` of `bias` |
 | Mirror | MPA, MPB, `pfet_01v8_lvt`, with RMA, RMB | W = 32, L = 8 µm, 28 kΩ | LVT like the transconductor, so `ctl` at the loop's operating point sits near the mirror diode |
 | Integrating capacitor | CI, `cap_mim_m3_1` | 4 × 30 × 30 µm, 7.3 pF to `vdd` | sets the loop's unity gain; tied to `vdd` so a supply step moves `ctl` with MG's source |
@@ -17,13 +17,15 @@
 | Clamp | MGR, MCR, MRN and MCL | MGR a replica of MG at 0.12 µA | MCL sinks from `ctl` when it rises past MG's edge of conduction |
 | Blank | MNI, MPI, MBU, MTS | | while `blank` is high the tail is off and MBU pulls `ctl` onto the clamp |
 
-The loop gain is gm_int × Zt × gm_sink / (s C). With gm_int ≈ 13 µS, Zt ≈ 4.7 kΩ and gm_sink ≈ 80 µS at 10 µA, its unity gain is about 150 kHz. The loop is a single integrator around a channel whose poles are above 500 MHz, and `loops` gives 80° or more.
+The loop gain is gm_int × Zt × gm_sink / (s C). With gm_int ≈ 26 µS (both sides reach `ctl` through the mirror), Zt ≈ 4.7 kΩ and gm_sink ≈ 80 µS at 10 µA, its unity gain comes to about 210 kHz by hand, and `loops` measures 169 kHz at tt. The loop is a single integrator around a channel whose poles are above 500 MHz, so its margin is 79° or more at every corner.
+
+The block draws about 19 µA from `vdd` plus twice the sink current, since MG's current also flows in the mirror diode MSD.
 
 The transconductor is referred to `vdd`, so `ctl` works from about 0.45 V below the supply (the edge of conduction) to about 0.85 V below it (50 µA). That keeps both the pair and the mirror saturated at every output common mode, which follows the supply through the buffer's LVT loads.
 
 ## Clamp and blank
 
-MGR is a copy of MG held at 0.12 µA from `ib`, and MCR a copy of MCL stacked on it. MCL's gate sits one MCR drop below MGR's gate, so MCL starts to sink from `ctl` as `ctl` rises past MGR's gate voltage. In the dark with a negative trimmed offset the integrator pulls `ctl` up and MCL holds it there, so nothing winds up however long the dark lasts. The clamp is soft: with only the integrator's few tens of nA on it, MG still carries a few hundred nA, which moves the dark output by 1 to 2 mV (`acquire`, `dark_high_mv`). The offset rows judge the search before `blank` falls, so this never reaches them.
+MGR is a copy of MG held at 0.12 µA from `ib`, and MCR a copy of MCL stacked on it. MCL's gate sits one MCR drop below MGR's gate, so MCL starts to sink from `ctl` as `ctl` rises past MGR's gate voltage. In the dark with a negative trimmed offset the integrator pulls `ctl` up and MCL holds it there, so nothing winds up however long the dark lasts. The clamp is soft: with only the integrator's few tens of nA on it, MG still carries a few hundred nA, which moves the dark output by about 2 mV at tt (`acquire`, `dark_high_mv` against the `dac` bench's output at code 8). The offset rows judge the search before `blank` falls, so this never reaches them.
 
 While `blank` is high, MTS turns the tail off and MBU pulls `ctl` up with a few µA, which MCL takes, so MG and the sink are off during the search.
 
@@ -40,8 +42,17 @@ From `signoff sim` at each corner on the schematic, with the nominal design unle
 | Output mean at 50 µA, 100 mV below the supply | 0.71 mV | up to 0.98 mV (ss_hot) | `light` |
 | Acquisition, code one step either side of 7 | 3.7 µs | up to 4.7 µs (ss_hot_rlow) | `acquire` |
 | Input noise at 10 µA (dark) | 0.139 µA (0.119 µA) | up to 0.167 µA (ss_hot_rlow) | `noise` |
+| Noise the loop adds at 10 µA, root of the difference of squares | 72 nA | 58 nA (ff_hot) to 78 nA (ss_hot_rlow) | `noise` |
+| `link`, sliced at zero: bit errors, eye, jitter | 0, 91.9 mV, 0.006 UI | 0 errors; eye from 63.7 mV (ss_hot_rlow); jitter up to 0.009 UI (ff_hot) | `link` at tt, ss_cold, ff_hot, ss_hot_rlow |
+| Integrator gain, `ctl` over the output change from 10 to 50 µA | 46.6 dB | 44.8 dB (ff_hot) to 47.4 dB (ff_cold) | `light` |
 
 The sampled row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot. In `link`, a dark current of 3.3 µA puts about +15 mV on the output before the search, which ends at code 10 at tt, ss_cold, ff_hot and ss_hot_rlow, three steps above the dark channel's 7. The eye is then sliced at zero with no bit errors at those corners.
+
+## Open points
+
+The loop adds about 72 nA of input noise at tt, against the 30 nA that the budget gives it. The sink mirror passes the noise of RSD, MSD and MG to `pd` one to one, beside that of RS and MS, so the total is about twice the sink's own. The specification's 1 µA is far off (0.167 µA at worst), but the loop's budget is not met.
+
+The integrator's gain falls to 45.5 dB at ss_hot and 44.8 dB at ff_hot, under the 46 dB target. It is bounded by the pair's own gm·ro (about 220 at tt), since the degeneration raises MIB's output resistance by as much as it lowers gm. A pair twice as wide gained only 0.6 dB and cost 3 to 6° of loop margin, because the 100 kΩ input resistors then see twice the gate capacitance. The rows it serves hold with room: 0.98 mV at 50 µA against 2 mV, and 2.8 mV at 10 µA against 12 mV.
 
 ## Failures on the way
 
