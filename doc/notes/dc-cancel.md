@@ -50,7 +50,7 @@ The sampled row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot. In `link`, a
 
 ## Open points
 
-The loop adds about 72 nA of input noise at tt, against the 30 nA that the budget gives it. The sink mirror passes the noise of RSD, MSD and MG to `pd` one to one, beside that of RS and MS, so the total is about twice the sink's own. The specification's 1 µA is far off (0.167 µA at worst), but the loop's budget is not met.
+The loop adds about 72 nA of input noise at tt, against the 30 nA that the budget gives it. Split by band (`noise` at tt, light against dark), 55 nA of it lies between 1 and 10 kHz and 27 nA between 10 and 100 kHz, and only about 35 nA above 10 MHz, where the sink and its mirror add their white noise. So the integrator's own input noise dominates, lifted by the loop below its unity gain: the two 100 kΩ input resistors, the mirror with its degeneration and the 36 kΩ of pair degeneration. Two trials did not close the gap. Input resistors of 40 kΩ gave 64 nA, and mirror degeneration of 56 kΩ gave 63 nA but left MPB 26 mV of saturation margin at ff_hot and 3.5 mV of output mean there. The specification's 1 µA is far off (0.167 µA at worst), but the loop's own budget is not met.
 
 The integrator's gain falls to 45.5 dB at ss_hot and 44.8 dB at ff_hot, under the 46 dB target. It is bounded by the pair's own gm·ro (about 220 at tt), since the degeneration raises MIB's output resistance by as much as it lowers gm. A pair twice as wide gained only 0.6 dB and cost 3 to 6° of loop margin, because the 100 kΩ input resistors then see twice the gate capacitance. The rows it serves hold with room: 0.98 mV at 50 µA against 2 mV, and 2.8 mV at 10 µA against 12 mV.
 
