@@ -78,6 +78,9 @@ alter iph dc = 10u
 alter vprobe_dc ac = 1
 ac dec 20 100 1e10
 wrdata dc_v.txt v(dc_gate)
+* the integrator alone, from the output to its capacitor
+let dc_int = db(v(dc_ctl) / (v(outp) - v(outn)))
+meas ac dc_int_gain_db find dc_int at=100
 alter vprobe_dc ac = 0
 alter iprobe_dc ac = 1
 ac dec 20 100 1e10

@@ -44,7 +44,7 @@ From `signoff sim` at each corner on the schematic, with the nominal design unle
 | Input noise at 10 µA (dark) | 0.139 µA (0.119 µA) | up to 0.167 µA (ss_hot_rlow) | `noise` |
 | Noise the loop adds at 10 µA, root of the difference of squares | 72 nA | 58 nA (ff_hot) to 78 nA (ss_hot_rlow) | `noise` |
 | `link`, sliced at zero: bit errors, eye, jitter | 0, 91.9 mV, 0.006 UI | 0 errors; eye from 63.7 mV (ss_hot_rlow); jitter up to 0.009 UI (ff_hot) | `link` at tt, ss_cold, ff_hot, ss_hot_rlow |
-| Integrator gain, `ctl` over the output change from 10 to 50 µA | 46.6 dB | 44.8 dB (ff_hot) to 47.4 dB (ff_cold) | `light` |
+| Integrator gain at 100 Hz and 10 µA, `ctl` over outp − outn | 44.2 dB | 38.0 dB (ff_hot) to 44.9 dB (ss_cold) | `loops` |
 
 The sampled row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot. In `link`, a dark current of 3.3 µA puts about +15 mV on the output before the search, which ends at code 10 at tt, ss_cold, ff_hot and ss_hot_rlow, three steps above the dark channel's 7. The eye is then sliced at zero with no bit errors at those corners.
 
@@ -52,7 +52,7 @@ The sampled row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot. In `link`, a
 
 The loop adds about 72 nA of input noise at tt, against the 30 nA that the budget gives it. Split by band (`noise` at tt, light against dark), 55 nA of it lies between 1 and 10 kHz and 27 nA between 10 and 100 kHz, and only about 35 nA above 10 MHz, where the sink and its mirror add their white noise. So the integrator's own input noise dominates, lifted by the loop below its unity gain: the two 100 kΩ input resistors, the mirror with its degeneration and the 36 kΩ of pair degeneration. Two trials did not close the gap. Input resistors of 40 kΩ gave 64 nA, and mirror degeneration of 56 kΩ gave 63 nA but left MPB 26 mV of saturation margin at ff_hot and 3.5 mV of output mean there. The specification's 1 µA is far off (0.167 µA at worst), but the loop's own budget is not met.
 
-The integrator's gain falls to 45.5 dB at ss_hot and 44.8 dB at ff_hot, under the 46 dB target. It is bounded by the pair's own gm·ro (about 220 at tt), since the degeneration raises MIB's output resistance by as much as it lowers gm. A pair twice as wide gained only 0.6 dB and cost 3 to 6° of loop margin, because the 100 kΩ input resistors then see twice the gate capacitance. The rows it serves hold with room: 0.98 mV at 50 µA against 2 mV, and 2.8 mV at 10 µA against 12 mV.
+The integrator's gain is 44.2 dB at tt and falls to 38.0 dB at ff_hot, under the 46 dB target. At tt it is bounded by the pair's own gm·ro, since the degeneration raises MIB's output resistance by as much as it lowers gm, and a longer or wider pair (W = 25, L = 20 µm or W = 40, L = 16 µm) moved it by less than 1 dB while costing up to 6° of loop margin. At ff_hot MG needs so little gate drive that `ctl` sits 0.48 V below the supply at 10 µA, and MPB is then only 132 mV from saturation (`ac`). A smaller MCL, which would keep the clamp further off, changed nothing there. The rows the gain serves hold with room: 0.98 mV at 50 µA against 2 mV, and 2.8 mV at 10 µA against 12 mV.
 
 ## Failures on the way
 
