@@ -58,7 +58,7 @@ The integrator's gain is 44.2 dB at tt and falls to 38.0 dB at ff_hot, under the
 
 The first cut drove an NMOS sink at `pd` straight from the integrator, an NMOS pair with a PMOS mirror whose output was `ctl`. With the mirror at W = 4, L = 8 µm the diode side sat at 0.50 V, the pair was in triode and `light` at tt left 22 mV under 50 µA. A wider mirror fixed the triode, but the pair's output device then needed `ctl` above the input common mode less a threshold, while the NMOS sink needs `ctl` near its own threshold for small currents. At ff_hot (output common mode 1.31 V) the two overlap nowhere, and at tt the finite gain left −6.9 mV under 10 µA. The fix is the PMOS transconductor referred to `vdd`, with the NMOS mirror to `pd`.
 
-The clamp's current source was first an `nfet_01v8` of W = 0.42, L = 20 µm. At ss, 85 °C its model bin has a negative Pclm, which plain ngspice refuses and the sign-off settings run on with a wrong current. The clamp then held `ctl` with MG at 27 µA, and `light` at ss_hot_rlow read −58.6 mV. L = 8 µm is in a sound bin.
+The clamp's current source was first an `nfet_01v8` of W = 0.42, L = 20 µm. At ss, 85 °C its model bin has a negative Pclm, which plain ngspice refuses and the sign-off settings let through. The clamp then held `ctl` with the sink at 27 µA, and `light` at ss_hot_rlow read −58.6 mV. L = 8 µm is in a sound bin.
 
 The loop's tail at W = 4 µm had 47.7 mV of saturation margin at ss_hot_rlow (`ac`, against the 50 mV row). W = 8 µm for MT, MB and MTS gives 75 mV.
 
