@@ -1,6 +1,7 @@
 AC transimpedance of the receive front end, at the corner's supply and 100 mV below, and its low cutoff
 .include $ROOT/spice/rxfe.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/core_sense.spice
 
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}
@@ -9,6 +10,11 @@ iph 0 src dc 0 ac 1
 
 * DAC at code 8 with the half step off, latch idle, blank low
 xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
+
+* replicas of the core's fingers, for its operating point
+xsense xdut.xchannel.xchannel.dummy_out xdut.xchannel.x_p xdut.xchannel.xchannel.xch.gs
++ xdut.xchannel.xchannel.xch.ts xdut.xchannel.xchannel.yp xdut.xchannel.cmfb xdut.xchannel.xchannel.ib_gm
++ xdut.xchannel.xchannel.ib_tia vdd 0 core_sense
 
 .control
 set num_threads=1
@@ -19,27 +25,27 @@ set supply_low = $&supply_low
 
 * saturation margins of every tail, load and pair at the corner's supply
 let margin_min = 1e6
-let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmgp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmgp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+let margin = (abs(@m.xsense.xgm_pair.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsense.xgm_pair.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_gm_pair_mv = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
-let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin = (abs(@m.xsense.xgm_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense.xgm_tail.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_gm_tail_mv = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
-let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmtp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmtp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+let margin = (abs(@m.xsense.xstage_pair.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsense.xstage_pair.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_tia_stage_pair_mv = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
-let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin = (abs(@m.xsense.xstage_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsense.xstage_tail.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_tia_stage_tail_mv = $&margin"
 if margin < margin_min
   let margin_min = margin
 end
-let margin = (abs(@m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let margin = (abs(@m.xsense.xstage_load.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense.xstage_load.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_tia_stage_load_mv = $&margin"
 if margin < margin_min
   let margin_min = margin

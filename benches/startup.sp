@@ -1,6 +1,7 @@
 Start-up of the receive front end: supply and iref ramp over 1 us
 .include $ROOT/spice/rxfe.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/core_sense.spice
 
 vsup vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 pwl(0 0 1u {vdd})
@@ -11,15 +12,20 @@ iph 0 src dc 0
 * trim logic holds it from reset until the search ends
 xdut src iref vdig 0 0 0 0 0 vdig cmp outp outn vdd vdig 0 bench_channel
 
+* replicas of the core's fingers, for its operating point
+xsense xdut.xchannel.xchannel.dummy_out xdut.xchannel.x_p xdut.xchannel.xchannel.xch.gs
++ xdut.xchannel.xchannel.xch.ts xdut.xchannel.xchannel.yp xdut.xchannel.cmfb xdut.xchannel.xchannel.ib_gm
++ xdut.xchannel.xchannel.ib_tia vdd 0 core_sense
+
 * every tail, the CMFB load and both TIAs
 .save v(outp) v(outn)
 .save v(xdut.xchannel.xchannel.tia_out) v(xdut.xchannel.xchannel.dummy_out) v(xdut.xchannel.xchannel.xcm) v(xdut.xchannel.xchannel.ycm) v(xdut.xchannel.xchannel.ib_gm)
 .save v(xdut.xchannel.xchannel.ib_tia) v(xdut.xchannel.xchannel.ib_buf) v(xdut.xchannel.xchannel.ib_ota) v(xdut.xchannel.xchannel.ib_dac) v(xdut.xchannel.cmfb)
 .save v(xdut.xchannel.xchannel.ib_dc)
 .save
-+ @m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xsense.xgm_tail.msky130_fd_pr__nfet_01v8[id]
++ @m.xsense.xstage_tail.msky130_fd_pr__nfet_01v8[id]
++ @m.xsense.xstage_load.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xchannel.xchannel.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xota.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -37,10 +43,11 @@ wrdata startup_nodes.txt out_diff v(xdut.xchannel.xchannel.tia_out) v(xdut.xchan
 + v(xdut.xchannel.xchannel.xcm) v(xdut.xchannel.xchannel.ycm) v(xdut.xchannel.cmfb)
 + v(xdut.xchannel.xchannel.ib_gm) v(xdut.xchannel.xchannel.ib_tia) v(xdut.xchannel.xchannel.ib_buf)
 + v(xdut.xchannel.xchannel.ib_ota) v(xdut.xchannel.xchannel.ib_dac) v(xdut.xchannel.xchannel.ib_dc)
-wrdata tails.txt
-+ @m.xdut.xchannel.xchannel.xch.xmgt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xchannel.xchannel.xch.xmtt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xchannel.xchannel.xch.xmlp.msky130_fd_pr__pfet_01v8_lvt[id]
+* the core's currents from one finger's replica, times the finger count
+let gm_tail = @m.xsense.xgm_tail.msky130_fd_pr__nfet_01v8[id] * 42
+let stage_tail = @m.xsense.xstage_tail.msky130_fd_pr__nfet_01v8[id] * 42
+let stage_load = @m.xsense.xstage_load.msky130_fd_pr__pfet_01v8_lvt[id] * 8
+wrdata tails.txt gm_tail stage_tail stage_load
 + @m.xdut.xchannel.xchannel.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xota.xmt.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xchannel.xchannel.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
