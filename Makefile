@@ -62,12 +62,18 @@ crossings: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
+# Every configuration in signoff/ is signed off. Only SIGNOFF PASS is signed off;
+# OPEN means every failure is on signoff/pending.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build
-	signoff run signoff/rxfe.toml 2>&1 | tee build/signoff.log
-	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@case "$$(tail -n 1 build/signoff.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  case "$$(tail -n 1 build/signoff-$$name.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
+	exit $$status
 
 # the drawn core alone: DRC, LVS, extraction, its loop margin and its planted fault
 signoff-core: all
