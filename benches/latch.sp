@@ -1,57 +1,57 @@
-StrongARM trim latch: trip point and input capacitance
+Trim latch in the channel: trip point at the buffer's outputs by a slow photocurrent ramp
+.include $ROOT/spice/rxfe.spice
+.include $ROOT/benches/fixture.spice
 
-* supply
-vdd vdd 0 {vdd}
-vss vss 0 0
+vsup vdd 0 {vdd}
+vdig vdig 0 {vdd}
+iiref 0 iref 10u
 
-* clock held low, held high, then strobed every 20 ns during the ramp
-vhold clk_src clk_train pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-vtrain clk_train 0 pulse(0 {vdd} 310n 100p 100p 9.9n 20n)
-xbuf1 clk_src vss vss vdd vdd clk_mid sky130_fd_sc_hd__inv_1
-xbuf2 clk_mid vss vss vdd vdd clk sky130_fd_sc_hd__inv_1
+* DAC at the first trial, code 8 with the half step on
+vcode3 dcode3 0 {vdd}
+vcode2 dcode2 0 0
+vcode1 dcode1 0 0
+vcode0 dcode0 0 0
+vhalf dhalf 0 {vdd}
 
-* inputs at 1.0 V common mode through 1 kOhm
-* inp drops 10 mV at rest (40 ns) and comes back while clk is held high (150 ns),
-* so the held decision is a clear one. The ramp then runs from -10 mV to +10 mV
-* differential over 4 us, 0.1 mV a strobe.
-vinp inp_src 0 pwl(0 0.995 40n 0.995 40.1n 0.985 150n 0.985 150.1n 0.995 300n 0.995 4300n 1.005)
-vinn inn_src 0 pwl(0 1.005 300n 1.005 4300n 0.995)
-rinp inp_src inp_pin 1k
-rinn inn_src inn 1k
-vsense inp_pin inp 0
+* strobed every 20 ns from 300 ns, 10 ns high like the search's decide phase
+vstrobe dstrobe 0 pulse(0 {vdd} 300n 0.1n 0.1n 9.9n 20n)
 
-xdut inp inn clk cmp vdd vss sa_latch
+* photocurrent: a steady part that nulls the channel's offset, found below, and a ramp
+* of 6 uA over 3.2 us, 0.1 to 0.14 mV a strobe at the output
+iph 0 src dc 0
+iramp 0 src pwl(0 -3u 250n -3u 3450n 3u)
 
-* trim logic input and wire
-ccmp cmp 0 5f
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe cmp outp outn vdd vdig 0 bench_channel
 
 .control
 set num_threads=1
-let q_rest = 0
-let q_eval = 0
-let t_trip = -1
-save v(cmp) v(inp_src) v(inn_src) i(vsense)
-tran 200p 4300n
+save v(outp) v(outn) v(cmp)
 
-* input charge over the 10 mV steps
-meas tran q_rest integ i(vsense) from=39n to=90n
-meas tran q_eval integ i(vsense) from=149n to=195n
-if q_rest < 0
-  let cin_rest_ff = -q_rest/10m*1e15
-  print cin_rest_ff
-end
-if q_eval > 0
-  let cin_ff = q_eval/10m*1e15
-  print cin_ff
-end
+* steady photocurrent for zero output
+* Two operating points give the transimpedance, and iph is set so that the ramp's
+* middle sits at zero differential.
+alter iramp pwl = [ 0 0 1 0 ]
+op
+let out_dark = v(outp) - v(outn)
+set out_dark = $&out_dark
+alter iph dc = 1u
+op
+let out_lit = v(outp) - v(outn)
+set out_lit = $&out_lit
+let zt = ($out_lit - $out_dark) / 1u
+let null_current = -$out_dark / zt
+set null_current = $&null_current
+let zt_kohm = zt / 1e3
+set zt_kohm = $&zt_kohm
+alter iph dc = $null_current
+alter iramp pwl = [ 0 -3u 250n -3u 3450n 3u ]
 
-* trip point
-meas tran t_trip when v(cmp)=0.9 rise=1 from=320n
-if t_trip > 0
-  let v_diff = v(inp_src) - v(inn_src)
-  meas tran v_trip find v_diff at=$&t_trip
-  let offset_mv = v_trip*1e3
-  print offset_mv
-end
+tran 200p 3450n
+let out_diff = v(outp) - v(outn)
+meas tran t_trip when v(cmp)=0.9 rise=1 from=310n
+meas tran v_trip find out_diff at=t_trip
+let offset_mv = v_trip * 1e3
+echo "zt_kohm = $zt_kohm"
+print offset_mv
 .endc
 .end

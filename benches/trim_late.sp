@@ -8,6 +8,11 @@ vdig vdig 0 {vdd}
 iiref 0 iref pwl(0 0 0.5u 0 0.6u 10u)
 iph 0 src dc 0
 
+* fixed input offset
+* 3.2 uA drawn out of the photodiode node for the whole run puts about -15 mV at the
+* output (4.7 kOhm at tt), so a wrong first decision cannot end within 12 mV.
+ifixed src 0 dc 3.2u
+
 vclk clk 0 pulse(0 1.8 5n 0.1n 0.1n 6.33n 12.86n)
 vrst rst_n 0 pwl(0 0 1.6u 0 1.601u 1.8)
 

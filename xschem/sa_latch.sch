@@ -33,40 +33,40 @@ C {lab_pin.sym} 580 -400 0 0 {name=l15 lab=clk}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=vdd}
 T {W=1 resets each node well inside the low phase} 0 -340 0 0 0.2 0.2 {}
 T {Regenerative latch} 0 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MPN L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MPN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 -90 0 1 {name=l18 lab=latch_n}
 C {lab_pin.sym} -20 -120 0 0 {name=l19 lab=latch_p}
 C {lab_pin.sym} 20 -120 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MPP L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 0 {name=MPP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 420 -90 0 1 {name=l22 lab=latch_p}
 C {lab_pin.sym} 380 -120 0 0 {name=l23 lab=latch_n}
 C {lab_pin.sym} 420 -120 0 1 {name=l24 lab=vdd}
-T {L=0.3 so their mismatch adds little to the offset} 0 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MXN L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um2 each, since at 0.6 um2 their mismatch added about 1.6 mV of input offset} 0 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MXN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l25 lab=latch_n}
 C {lab_pin.sym} 20 70 0 1 {name=l26 lab=pair_n}
 C {lab_pin.sym} -20 40 0 0 {name=l27 lab=latch_p}
 C {lab_pin.sym} 20 40 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MXP L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=MXP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 10 0 1 {name=l29 lab=latch_p}
 C {lab_pin.sym} 420 70 0 1 {name=l30 lab=pair_p}
 C {lab_pin.sym} 380 40 0 0 {name=l31 lab=latch_n}
 C {lab_pin.sym} 420 40 0 1 {name=l32 lab=vss}
 T {same reason as the PMOS pair} 0 100 0 0 0.2 0.2 {}
 T {Input pair and clocked tail} 0 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP L=1.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MINP L=1.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=pair_n}
 C {lab_pin.sym} 20 330 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l35 lab=gate_p}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MINN L=1.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MINN L=1.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=pair_p}
 C {lab_pin.sym} 420 330 0 1 {name=l38 lab=tail}
 C {lab_pin.sym} 380 300 0 0 {name=l39 lab=gate_n}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=vss}
-T {12 um2 each: 1.5 mV offset sigma at ss_cold, 2 mV with margin} 0 360 0 0 0.2 0.2 {}
+T {24 um2 each: the pair sets most of the offset, 1.3 mV sigma in the channel at ff_hot} 0 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MT L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 450 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 220 510 0 1 {name=l42 lab=vss}
