@@ -232,7 +232,7 @@ C {lab_pin.sym} -300 330 0 1 {name=l104 lab=gate_n}
 C {lab_pin.sym} -320 300 0 0 {name=l105 lab=vss}
 T {20 kOhm each keeps the pair's turn-on charge off the buffer,
 whose load mismatch would turn its common-mode dip into offset;
-1.8 ns with the evaluating input charge, well inside a cycle} -700 370 0 0 0.2 0.2 {}
+1 ns at rest and 3.9 ns while evaluating, both well inside a cycle} -700 370 0 0 0.2 0.2 {}
 C {capa.sym} -500 500 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire capacitance" lvs_ignore=open}
 C {lab_pin.sym} -500 470 0 1 {name=l106 lab=gate_p}
 C {lab_pin.sym} -500 530 0 1 {name=l107 lab=vss}
