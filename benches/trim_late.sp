@@ -28,6 +28,7 @@ let window_start = done_at + 50n
 let window_end = done_at + 150n
 let out_diff = v(outp) - v(outn)
 meas tran offset avg out_diff from=$&window_start to=$&window_end
+meas tran before_search find out_diff at=2.8u
 meas tran bit3 find v(dcode3) at=3.2u
 meas tran bit2 find v(dcode2) at=3.2u
 meas tran bit1 find v(dcode1) at=3.2u
@@ -38,6 +39,8 @@ let offset_signed_mv = offset * 1e3
 let done_ns = done_at * 1e9
 echo "done_ns = $&done_ns"
 echo "code = $&code"
+let before_search_mv = before_search * 1e3
+echo "before_search_mv = $&before_search_mv"
 echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_mv = $&offset_mv"
 .endc
