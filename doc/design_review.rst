@@ -43,11 +43,13 @@ shows it. No requirement was eased.
      - An LVT latch pair small enough for 20 fF of input has an offset sigma of 4 to
        5 mV, so the trimmed offset reached 16 to 18 mV.
      - serious
-     - The latch's input pair is a regular-Vt ``nfet_01v8``, 12 um^2 each once the
-       first mismatch run was in, behind a 20 kOhm resistor on each input, so the
-       pair's turn-on charge does not reach the buffer within the decision.
-     - ``latch`` with 12 samples at every corner (row ``latch_offset``, sigma at most
-       2 mV), and the row ``offset_trimmed``.
+     - The latch's input pair is a regular-Vt ``nfet_01v8`` of 24 um^2 each, and its
+       regeneration devices are 4 um^2, once the latch was measured in the channel.
+       A 20 kOhm resistor on each input hides the pair's input charge from the buffer.
+     - ``latch`` with 12 samples at every corner, measuring the latch in the channel
+       at the buffer's outputs (row ``latch_offset``, sigma at most 2 mV), the row
+       ``offset_trimmed``, and the row ``search_code``, which holds the searched code
+       within one code of the sample's best on its own DAC staircase.
    * - R4
      - The CMFB OTA sees only about a quarter of each y movement, because xcm follows
        ycm. A capacitor sized on the plan's loop model slewed for about 1 us, and the
