@@ -2,9 +2,10 @@ Start-up of the receive front end: supply and iref ramp over 1 us
 .include $ROOT/spice/rxfe.spice
 .include $ROOT/benches/fixture.spice
 
-vsup vdd 0 pwl(0 0 1u {vdd})
-vdig vdig 0 pwl(0 0 1u {vdd})
-iiref 0 iref pwl(0 0 1u 10u)
+* the dc values are the final ones, for the operating point that the end of the ramp is judged against
+vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vdig vdig 0 dc {vdd} pwl(0 0 1u {vdd})
+iiref 0 iref dc 10u pwl(0 0 1u 10u)
 iph 0 src dc 0
 
 * DAC at code 8 with the half step off, latch idle
@@ -28,6 +29,13 @@ xdut src iref vdig 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let out_diff = v(outp) - v(outn)
+foreach node out_diff v(xdut.xchannel.xchannel.tia_out) v(xdut.xchannel.xchannel.dummy_out) v(xdut.xchannel.xchannel.xcm) v(xdut.xchannel.xchannel.ycm) v(xdut.xchannel.cmfb) v(xdut.xchannel.xchannel.ib_gm) v(xdut.xchannel.xchannel.ib_tia) v(xdut.xchannel.xchannel.ib_buf) v(xdut.xchannel.xchannel.ib_ota) v(xdut.xchannel.xchannel.ib_dac)
+  let level = $node
+  echo "op_point $node $&level"
+end
+
 tran 1n 4u
 let out_diff = v(outp) - v(outn)
 wrdata startup_nodes.txt out_diff v(xdut.xchannel.xchannel.tia_out) v(xdut.xchannel.xchannel.dummy_out)

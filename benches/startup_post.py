@@ -1,4 +1,4 @@
-"""Start-up figures: settling after the supply ramp, and every tail current at the end."""
+"""Start-up figures: settling after the supply ramp, its end against the operating point, and every tail current."""
 
 import argparse
 import os
@@ -37,6 +37,30 @@ def settle(folder):
     return measure.settle_time(data[:, 0], traces, bands, RAMP_END_S)
 
 
+def op_gap(folder):
+    """Largest difference between a node's value at the end of the run and the operating point."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no bench log")
+    levels = {}
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "op_point":
+            continue
+        try:
+            levels[fields[1]] = float(fields[2])
+        except (IndexError, ValueError):
+            raise measure.MeasureError(f"{log}: unreadable line {line!r}") from None
+    if not levels:
+        raise measure.MeasureError(f"{log}: no operating point printed")
+    names, data = measure.read_wrdata(folder / "startup_nodes.txt")
+    final = dict(zip(names, data[-1]))
+    missing = sorted(set(levels) - set(final))
+    if missing:
+        raise measure.MeasureError(f"startup_nodes.txt: no trace of {missing[0]}")
+    return max(abs(final[name] - level) for name, level in levels.items())
+
+
 def tails(folder):
     names, data = measure.read_wrdata(folder / "tails.txt")
     if len(names) != len(TAILS) + 1:
@@ -58,7 +82,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     figures = tails(folder)
     if not args.tails_only:
-        figures = {"settle_ns": settle(folder) * 1e9} | figures
+        figures = {"settle_ns": settle(folder) * 1e9, "op_gap_mv": op_gap(folder) * 1e3} | figures
     measure.report(figures)
 
 

@@ -68,6 +68,9 @@ shows it. No requirement was eased.
        ``iref`` feeds an NMOS diode whose mirrors source the OTA's branch through a
        PMOS mirror and sink the DAC's.
      - ``startup`` and ``startup_slow`` print every tail current at all five corners.
+       The row ``startup_tails`` holds every tail at half its typical current or
+       more after the 1 us ramp, and ``startup_end`` holds the end of that run
+       within 2 mV of the operating point.
    * - R6
      - With ``half`` = 0 at both codes 7 and 8, the untrimmed offset carried a quarter
        of a DAC step.

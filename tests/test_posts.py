@@ -106,13 +106,58 @@ def test_settle_of_another_node_to_5_mv(tmp_path):
     assert startup_post.settle(tmp_path) == pytest.approx(100e-9 * np.log(240), rel=0.03)
 
 
-def test_startup_post_prints_both_figures(tmp_path):
+# Start-up: end of the run against the operating point
+
+def write_op(path, out_diff, other, extra=""):
+    path.write_text(f"Doing analysis at TEMP = 27\nop_point out_diff {out_diff:.9e}\nop_point v(a) {other:.9e}\n{extra}")
+
+
+@pytest.mark.parametrize("out_diff, other, gap", [(0.003, 1.2, 3.0), (0.0, 1.207, 7.0), (0.0, 1.193, 7.0)])
+def test_op_gap_takes_the_largest_difference(tmp_path, out_diff, other, gap):
+    # the run ends at 0 V differential and 1.2 V on v(a)
+    write_nodes(tmp_path / "startup_nodes.txt", 10e-9, 10e-9)
+    write_op(tmp_path / "run.log", out_diff, other)
+    assert startup_post.op_gap(tmp_path) * 1e3 == pytest.approx(gap, abs=0.01)
+
+
+def test_op_gap_with_both_nodes_off_takes_the_worse(tmp_path):
+    write_nodes(tmp_path / "startup_nodes.txt", 10e-9, 10e-9)
+    write_op(tmp_path / "run.log", 0.004, 1.198)
+    assert startup_post.op_gap(tmp_path) * 1e3 == pytest.approx(4.0, abs=0.01)
+    write_op(tmp_path / "run.log", -0.002, 1.195)
+    assert startup_post.op_gap(tmp_path) * 1e3 == pytest.approx(5.0, abs=0.01)
+
+
+def test_op_gap_without_an_operating_point_fails(tmp_path):
+    write_nodes(tmp_path / "startup_nodes.txt", 10e-9, 10e-9)
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    with pytest.raises(measure.MeasureError, match="no operating point"):
+        startup_post.op_gap(tmp_path)
+
+
+def test_op_gap_with_a_garbled_line_fails(tmp_path):
+    write_nodes(tmp_path / "startup_nodes.txt", 10e-9, 10e-9)
+    write_op(tmp_path / "run.log", 0.0, 1.2, extra="op_point v(b)\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        startup_post.op_gap(tmp_path)
+
+
+def test_op_gap_of_a_node_without_a_trace_fails(tmp_path):
+    write_nodes(tmp_path / "startup_nodes.txt", 10e-9, 10e-9)
+    write_op(tmp_path / "run.log", 0.0, 1.2, extra="op_point v(b) 0.5\n")
+    with pytest.raises(measure.MeasureError, match="no trace"):
+        startup_post.op_gap(tmp_path)
+
+
+def test_startup_post_prints_every_figure(tmp_path):
     write_nodes(tmp_path / "startup_nodes.txt", 100e-9, 10e-9)
+    write_op(tmp_path / "run.log", 0.0, 1.2)
     write_tails(tmp_path / "tails.txt", typical_currents(0.8))
     result = run_post("startup_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     assert figures["settle_ns"] == pytest.approx(100 * np.log(50), rel=0.03)
+    assert figures["op_gap_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["tail_min_pct"] == pytest.approx(80.0, rel=1e-4)
 
 
@@ -124,6 +169,7 @@ def test_startup_post_tails_only_needs_no_nodes(tmp_path):
 
 
 def test_startup_post_without_nodes_fails(tmp_path):
+    write_op(tmp_path / "run.log", 0.0, 1.2)
     write_tails(tmp_path / "tails.txt", typical_currents())
     result = run_post("startup_post.py", tmp_path)
     assert result.returncode != 0
