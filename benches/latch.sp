@@ -25,7 +25,7 @@ xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe cmp outp outn vdd vdig 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(cmp)
+save v(outp) v(outn) v(cmp) v(dstrobe)
 
 * steady photocurrent for zero output
 * Two operating points give the transimpedance, and iph is set so that the ramp's
@@ -49,7 +49,13 @@ alter iramp pwl = [ 0 -3u 250n -3u 3450n 3u ]
 tran 200p 3450n
 let out_diff = v(outp) - v(outn)
 meas tran t_trip when v(cmp)=0.9 rise=1 from=310n
-meas tran v_trip find out_diff at=t_trip
+
+* output 1 ns before the deciding strobe
+* The latch's regeneration kicks the buffer's outputs by up to 1 mV before cmp rises,
+* so the trip point is read ahead of the strobe that made the first 1.
+meas tran t_strobe when v(dstrobe)=0.9 rise=last from=310n to=$&t_trip
+let t_before = t_strobe - 1n
+meas tran v_trip find out_diff at=$&t_before
 let offset_mv = v_trip * 1e3
 echo "zt_kohm = $zt_kohm"
 print offset_mv

@@ -6,4 +6,4 @@ Random offset. With a 6 um^2 `nfet_01v8` input pair, 12 mismatch samples gave a 
 
 Measurement. `cin_ff` changed between runs while the inputs sat at 0 mV with the clock high, because the latch could stay metastable. The bench now holds -20 mV across the inputs during that phase.
 
-In the channel. The latch bench measured other draws than the latch in the channel, because a sample's mismatch follows the deck. Judged in the channel, the 12 um^2 pair with 0.6 um^2 regeneration devices had a sigma of 2.44 mV at ff_hot. The input pair is now 24 um^2 and the regeneration devices 4 um^2, which gives 1.12 to 1.32 mV over the five corners (see the note on trim search decisions against the latch's own offset). The input charge is now 48 fF at rest and 193 fF while evaluating (`latch_alone` bench, ss_cold, schematic).
+In the channel. The latch bench measured other draws than the latch in the channel, because a sample's mismatch follows the deck. Judged in the channel, the 12 um^2 pair with 0.6 um^2 regeneration devices had a sigma of 2.44 mV at ff_hot. The input pair is now 24 um^2 and the regeneration devices 4 um^2, which gives 1.09 to 1.34 mV over the five corners (see the note on trim search decisions against the latch's own offset). The input charge is now 48 fF at rest and 193 fF while evaluating (`latch_alone` bench, ss_cold, schematic).
