@@ -8,7 +8,7 @@ Three suspects were ruled out on that sample.
 - Kickback through the buffer did not move the trip point. A copy of the channel whose latch was fed from ideal sources through 1 kOhm at 1.33 V, while the rest of the channel ran, tripped at 4.74 mV against 4.75 mV when fed by the buffer. Over 12 samples the two differed by at most 0.6 mV.
 - The latch bench's fixed 1.0 V common mode explains little. Moving it to 1.33 V changed sample 10 from 0.96 to 1.36 mV.
 
-Cause. A sample's mismatch draws follow the deck, not the instance, so sample 10 of the old latch bench and sample 10 of the channel's benches are different latches. Printing the thresholds showed it: in ff_hot sample 1 the cross-coupled NMOS pair differed by +11.7 mV in the channel and by -1.0 mV in the latch bench. The latch in the channel had an offset sigma of 2.44 mV at ff_hot, not the 1.5 mV the old bench reported for its own draws. Most of it came from the 0.6 um^2 cross-coupled NMOS pair, whose difference of 12 to 22 mV moved the trip point by 1.5 to 3.7 mV, and the rest from the input pair. A shorter latch tail (W = 1) or 40 kOhm input resistors changed the sigma by less than 0.1 mV, and a 200 fF capacitor at each gate behind 10 kOhm made it 4.3 mV (12 samples at ff_hot each).
+Cause. A sample's mismatch draws follow the deck, not the instance, so sample 10 of the old latch bench and sample 10 of the channel's benches are different latches. Printing the thresholds shows it. In ff_hot sample 1 the cross-coupled NMOS pair differed by +11.7 mV in the channel and by -1.0 mV in the latch bench. The latch in the channel had an offset sigma of 2.44 mV at ff_hot, not the 1.5 mV the old bench reported for its own draws. Most of it came from the 0.6 um^2 cross-coupled NMOS pair, whose difference of 12 to 22 mV moved the trip point by 1.5 to 3.7 mV, and the rest from the input pair. A shorter latch tail (W = 1) or 40 kOhm input resistors changed the sigma by less than 0.1 mV, and a 200 fF capacitor at each gate behind 10 kOhm made it 4.3 mV (12 samples at ff_hot each).
 
 Fix. The `latch` bench now measures the latch in the channel, so the row `latch_offset` judges the very latch that the search uses, at each corner's output common mode and with the buffer as its source. The photocurrent is set from two operating points so that the output sits at zero, and a 6 uA ramp then crosses zero at 0.1 to 0.14 mV a strobe. The old bench stays as `latch_alone` for the input charge. In `sa_latch` the cross-coupled NMOS and PMOS pairs are W = 4 um, L = 1 um (4 um^2) and the input pair W = 16 um, L = 1.5 um (24 um^2).
 
