@@ -1,6 +1,6 @@
 # Offset DAC reach at the res-low crossings
 
-The DAC's unit current comes from `iref`, so its step at the output follows the transimpedance. Once the buffer's gain rose to about 1.1, the smallest steps moved to the crossings with low-resistance poly, while the untrimmed offset hardly changes with the corner. We ran `dac` and `trim` with 12 samples at the five corners and at three crossings of the project's own: ss, 1.71 V, -40 C and ss, 1.71 V, 85 C with res and cap low (`ss_cold_rlow`, `ss_hot_rlow`), and ff, 1.71 V, 85 C with res and cap low (`ff_hot_lowv`). All figures are from the schematic.
+The DAC's unit current comes from `iref`, so its step at the output follows the transimpedance. Once the buffer's gain rose to about 1.1, the smallest steps moved to the crossings with low-resistance poly, while the untrimmed offset hardly changes with the corner. We ran `dac` and `trim` with 12 samples at the five corners and at three crossings outside them: ss, 1.71 V, -40 C and ss, 1.71 V, 85 C with res and cap low (`ss_cold_rlow`, `ss_hot_rlow`), and ff, 1.71 V, 85 C with res and cap low (`ff_hot_lowv`). All figures are from the schematic.
 
 The reach is taken as 7.5 times the smallest step of the 12 samples, which is what the DAC can take out on either side of code 7.5.
 
