@@ -8,6 +8,11 @@ vdig vdig 0 {vdd}
 iiref 0 iref pwl(0 0 0.5u 0 0.6u 10u)
 iph 0 src dc 0
 
+* fixed input offset
+* 3.2 uA drawn out of the photodiode node for the whole run puts about -15 mV at the
+* output (4.7 kOhm at tt), so a wrong first decision cannot end within 12 mV.
+ifixed src 0 dc 3.2u
+
 vclk clk 0 pulse(0 1.8 5n 0.1n 0.1n 6.33n 12.86n)
 vrst rst_n 0 pwl(0 0 1.6u 0 1.601u 1.8)
 
@@ -19,10 +24,12 @@ xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd
 set num_threads=1
 tran 0.2n 3.25u
 meas tran done_at when v(done)=0.5 rise=1
-let window_start = done_at + 50n
-let window_end = done_at + 150n
+* the search alone: its last cycle, after half has dropped and before blank falls
+let window_start = done_at - 12n
+let window_end = done_at - 1n
 let out_diff = v(outp) - v(outn)
 meas tran offset avg out_diff from=$&window_start to=$&window_end
+meas tran before_search find out_diff at=2.8u
 meas tran bit3 find v(dcode3) at=3.2u
 meas tran bit2 find v(dcode2) at=3.2u
 meas tran bit1 find v(dcode1) at=3.2u
@@ -33,6 +40,8 @@ let offset_signed_mv = offset * 1e3
 let done_ns = done_at * 1e9
 echo "done_ns = $&done_ns"
 echo "code = $&code"
+let before_search_mv = before_search * 1e3
+echo "before_search_mv = $&before_search_mv"
 echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_mv = $&offset_mv"
 .endc

@@ -44,11 +44,13 @@ or row that now shows it. No requirement was eased.
      - An LVT latch pair small enough for 20 fF of input has an offset sigma of 4 to
        5 mV, so the trimmed offset reached 16 to 18 mV.
      - serious
-     - The latch's input pair is a regular-Vt ``nfet_01v8``, 12 um^2 each once the
-       first mismatch run was in, behind a 20 kOhm resistor on each input, so the
-       pair's turn-on charge does not reach the buffer within the decision.
-     - ``latch`` with 12 samples at every corner (row ``latch_offset``, sigma at most
-       2 mV), and the row ``offset_trimmed``.
+     - The latch's input pair is a regular-Vt ``nfet_01v8`` of 24 um^2 each, and its
+       regeneration devices are 4 um^2, once the latch was measured in the channel.
+       A 20 kOhm resistor on each input hides the pair's input charge from the buffer.
+     - ``latch`` with 12 samples at every corner, measuring the latch in the channel
+       at the buffer's outputs (row ``latch_offset``, sigma at most 2 mV), the row
+       ``offset_trimmed``, and the row ``search_code``, which holds the searched code
+       within one code of the sample's best on its own DAC staircase.
    * - R4
      - The CMFB OTA sees only about a quarter of each y movement, because xcm follows
        ycm. A capacitor sized on the plan's loop model slewed for about 1 us, and the
@@ -67,6 +69,9 @@ or row that now shows it. No requirement was eased.
        ``iref`` feeds an NMOS diode whose mirrors source the OTA's branch through a
        PMOS mirror and sink the DAC's.
      - ``startup`` and ``startup_slow`` print every tail current at all five corners.
+       The row ``startup_tails`` holds every tail at half its typical current or
+       more after the 1 us ramp, and ``startup_end`` holds the end of that run
+       within 2 mV of the operating point.
    * - R6
      - With ``half`` = 0 at both codes 7 and 8, the untrimmed offset carried a quarter
        of a DAC step.
