@@ -183,7 +183,10 @@ or row that now shows it. No requirement was eased.
      - Over the 60 trim samples, 34 ended on another code than the one the same sample's
        DAC staircase called best, and 17 outside half a step plus the latch's offset.
      - serious
-     - See the design note on the search's decisions.
+     - A sample's mismatch draws follow the deck, so the latch bench had measured other
+       latches than the search used. Measured in the channel, the latch's sigma was
+       2.44 mV at ff_hot, mostly from its 0.6 um^2 regeneration pair. Those devices are
+       now 4 um^2 and the input pair 24 um^2.
      - ``trim`` steps the same sample through its staircase after the search and prints
        ``code_error``, held at 1 step or less by the row ``search_code``; the row
        ``latch_offset`` judges the latch at each corner's output common mode.
@@ -191,7 +194,11 @@ or row that now shows it. No requirement was eased.
      - At the res-low crossings the DAC step was 2.6 to 3.2 mV, a reach of about
        +-19 mV against an untrimmed 3 sigma of +-27 mV.
      - serious
-     - See the design note on the DAC's reach.
+     - None. The 12 samples at those crossings ended within 4.3 mV after the search.
+       A three-sigma part would end about 6 mV past the last code at ss, -40 C with
+       the poly low, still inside 12 mV. A larger unit current would put the step over
+       8 mV at ss_hot, because the step follows the poly resistors and the unit current
+       does not.
      - ``offset_trimmed`` and ``dac_step`` run once with 12 samples at the res-low
        crossings, recorded in that note.
    * - C6
@@ -203,8 +210,9 @@ or row that now shows it. No requirement was eased.
      - ``startup`` compared each trace with its own final value, so it passed any
        operating point that stopped moving.
      - serious
-     - The end of the fast ramp is also judged by every bias-fed tail's current.
-     - The row ``startup_tails`` on ``startup.tail_min_pct``.
+     - The end of the fast ramp is judged against the operating point and by every
+       bias-fed tail's current.
+     - The rows ``startup_end`` and ``startup_tails``.
    * - C8
      - The loop, link and start-up post-processing scripts had no tests.
      - minor

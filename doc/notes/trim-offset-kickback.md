@@ -7,3 +7,5 @@ Cause: in sample 3 at tt the first trial saw +5.8 mV at the output and the latch
 Fix: a 20 kOhm `res_high_po_0p69` in series with each latch input. The turn-on charge now reaches the buffer spread over about 1.8 ns instead of arriving within the decision, and the resistors match well enough that the dip they carry stays common mode. The 12 samples of `trim` now end within 4.4 mV at tt and 6.8 mV at ff_hot, the worst corner, and the latch's own offset sigma is 1.3 to 1.5 mV. The resistors also hide the latch's input capacitance from the data path.
 
 A smaller input pair (6 um^2) with 10 kOhm did worse (up to 6.5 mV at tt), since its own offset is larger.
+
+Later runs showed that the comparison above was wrong. A sample's mismatch draws follow the deck, not the instance, so sample 3 of the latch bench's copy and sample 3 of `trim` were different latches, and the 3.6 mV trip point belonged to another latch. The design note on the search's decisions gives the real cause, the latch's own offset in the channel, and its fix. The 20 kOhm resistors stay, because they keep the latch's input charge off the data path.
