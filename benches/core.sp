@@ -12,9 +12,11 @@ iiref 0 iref 10u
 rref iref 0 1meg
 cref iref 0 100f
 
-* bias, with a resistor standing in for the DAC's diode on its 10 uA sink
-xbias iref ib_gm ib_tia ib_buf ib_ota ib_dac vdd 0 bias
+* bias, with resistors standing in for the DAC's diode on its 10 uA sink and for the
+* average loop's diode on its 10 uA source
+xbias iref ib_gm ib_tia ib_buf ib_ota ib_dac ib_dc vdd 0 bias
 rdac vdd ib_dac 60k
+rdc ib_dc 0 60k
 
 * main and dummy TIA at their trip points, each input with the photodiode and pad
 xtia pd pd tia_out vdd 0 tia

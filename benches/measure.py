@@ -149,8 +149,9 @@ def loop_margin(frequency, gain):
     """Worst phase margin over every unity crossing of the return ratio, and where it is.
 
     The phase is unwrapped from the lowest frequency, where a negative loop has 0 deg.
-    A loop that is positive at DC has its phase start at 180 deg and so no margin. A
-    loop whose gain stays below one holds nothing (a latched OTA, say), so it has no
+    A loop that is positive at DC has its phase start at 180 deg and so no margin,
+    even where its gain at DC is below one and rises over it further up. A loop whose
+    gain stays below one everywhere holds nothing (a latched OTA, say), so it has no
     margin either: 0 deg, with no unity-gain frequency.
     """
     frequency = np.asarray(frequency, float)
@@ -164,8 +165,6 @@ def loop_margin(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude.max() <= 1.0:
         return {"pm_deg": 0.0, "ugf_hz": None, "dc_gain": float(magnitude[0])}
-    if magnitude[0] <= 1.0:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency does not exceed 1")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360.0 * np.round(phase[0] / 360.0)
     log_mag = np.log10(magnitude)

@@ -148,6 +148,27 @@ def test_worst_of_several_crossings(phases, expected):
     assert figures["pm_deg"] == pytest.approx(expected, abs=3.0)
 
 
+def test_positive_loop_below_unity_at_dc_has_no_margin():
+    # a latched CMFB amplifier: positive at DC, under one there, over one further up
+    f = np.logspace(3, 11, 801)
+    s = 1j * f
+    gain = -0.95 * (1 + s / 1e5) / ((1 + s / 1e6) * (1 + s / 1e9))
+    assert abs(gain[0]) < 1 < abs(gain).max()
+    figures = measure.loop_margin(f, gain)
+    assert figures["pm_deg"] < 0
+
+
+def test_negative_loop_below_unity_at_dc_is_judged_at_its_crossings():
+    f = np.logspace(3, 11, 801)
+    s = 1j * f
+    gain = 0.5 * (1 + s / 1e5) / ((1 + s / 1e7) * (1 + s / 1e9))
+    # it rises over one near 1.7e5 Hz and falls under it near 5e10 Hz, where the
+    # phase is about -90 deg, the worse of the two
+    figures = measure.loop_margin(f, gain)
+    assert figures["pm_deg"] == pytest.approx(90, abs=3)
+    assert figures["ugf_hz"] == pytest.approx(5e10, rel=0.1)
+
+
 def test_loop_below_unity_has_no_margin():
     f = np.logspace(3, 9, 61)
     figures = measure.loop_margin(f, two_pole(f, 0.3, 1e5, 1e8))
