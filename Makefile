@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl model-params layout layout-image cases sim crossings check test signoff signoff-core clean
+.PHONY: all netlists rtl logic model-params layout layout-image cases sim crossings check test signoff signoff-core clean
 all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -33,6 +33,10 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# trim search around the model, and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 # model parameters at tt for the logic's testbench (committed; remake after a design change)
 MODEL_RUN := build/signoff/model-params
