@@ -18,6 +18,8 @@ xsense xdut.xchannel.xchannel.dummy_out xdut.xchannel.x_p xdut.xchannel.xchannel
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply_low = v(vdd) - 0.1
 * variables carry values across analyses; vectors stay behind in their plot
@@ -144,6 +146,7 @@ let peaking_db = zt_peak - zt_lf
 echo "zt_dbohm = $&zt_lf"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+wrdata zt_curve.txt ztdb
 set zt_nominal = $&zt_lf
 
 * headroom: the same 100 mV below the corner's supply

@@ -12,6 +12,8 @@ xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 noise v(outp,outn) iph dec 40 1e3 500e6
 setplot noise2
 let irn_dark_ua = inoise_total * 1e6
@@ -33,5 +35,11 @@ if irn_light_ua > irn_ua
   let irn_ua = irn_light_ua
 end
 echo "irn_ua = $&irn_ua"
+
+* input-referred density, dark and lit, from the two spectra
+setplot noise3
+let inoise_dark = noise1.inoise_spectrum
+let inoise_light = inoise_spectrum
+wrdata noise_density.txt inoise_dark inoise_light
 .endc
 .end
