@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl layout layout-image cases sim crossings check test signoff signoff-core clean
+.PHONY: all netlists rtl layout layout-image plots cases sim crossings check test signoff signoff-core clean
 all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -45,6 +45,11 @@ layout:
 
 layout-image: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot_core.py build/layout/ch_core.gds doc/img/ch_core_layout.png
+
+# the datasheet's plots, from a sign-off run of the channel (needs matplotlib)
+RUN ?= build/signoff/rxfe
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # PRBS7 photocurrent of the link bench (committed; this checks that it is current)
 cases:
