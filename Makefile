@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl model-params eye layout layout-image plots cases sim crossings check test signoff signoff-core clean
+.PHONY: all netlists rtl model-params eye layout layout-image plots model-eye-plot cases sim crossings check test signoff signoff-core clean
 all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -61,6 +61,10 @@ layout-image: layout
 RUN ?= build/signoff/rxfe
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
+
+# the long model eye at tt, from the work folder of make eye
+model-eye-plot:
+	$(PYTHON) doc/plot_model_eye.py build/eye
 
 # PRBS7 photocurrent of the link bench (committed; this checks that it is current)
 cases:
