@@ -12,7 +12,7 @@ LVS_TCL := set top_is_subckt 1; set lvs_ignore 1; set lvs_netlist 1; set undo_ty
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl layout layout-image cases sim crossings check test signoff signoff-core clean
+.PHONY: all netlists rtl flow layout layout-image cases sim crossings check test signoff signoff-core clean
 all: netlists rtl layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -33,6 +33,10 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# trim search through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 # Cherry-Hooper core, drawn by Magic from the kit's generators
 # Magic exits 0 when its script fails, so the GDS is removed first and checked after.
