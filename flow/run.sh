@@ -26,7 +26,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
 fi
 
 # Timing at each corner
-# Slow takes the maximum RC rules and fast the minimum, one corner to a session.
+# Slow takes the maximum RC rules and fast the minimum, one corner to an OpenROAD run.
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rules=$PDK_ROOT/sky130A/libs.tech/openlane
 for corner in "slow ss_100C_1v60 max" "fast ff_n40C_1v95 min"; do

@@ -2,7 +2,7 @@
 
 `flow/run.sh` takes `trim_sar` from its RTL to a routed block with the stock OpenROAD flow in `$FLOW_HOME`, on platform sky130hd at the channel's 77.76 MHz clock. Synthesis reads the SystemVerilog with Yosys's built-in slang front end, and the flow then runs floorplan, placement, clock tree, global and detailed routing, fill and its final report. The flow is given both timing corners, so placement, the clock tree and routing repair setup and hold against the slow and the fast library at once.
 
-Once the block is routed, the script opens `6_final.odb` once for each corner in its own OpenROAD session, extracts the parasitics again with that corner's rules, reads `flow/constraint.sdc` with the clock propagated, and writes the worst setup and hold slack and a count of unrouted nets. `flow/flow_report.py` reads those summaries and the flow's metrics and prints the figures. `make flow` runs it into `build/flow`, and the `flow` bench of `signoff/rxfe.toml` runs it in the bench's own folder, where it is judged by the rows `flow_violations`, `flow_setup_slack` and `flow_hold_slack`.
+Once the block is routed, the script opens `6_final.odb` once for each corner in a separate OpenROAD run, extracts the parasitics again with that corner's rules, reads `flow/constraint.sdc` with the clock propagated, and writes the worst setup and hold slack and a count of unrouted nets. `flow/flow_report.py` reads those summaries and the flow's metrics and prints the figures. `make flow` runs it into `build/flow`, and the `flow` bench of `signoff/rxfe.toml` runs it in the bench's own folder, where it is judged by the rows `flow_violations`, `flow_setup_slack` and `flow_hold_slack`.
 
 ## Settings
 
@@ -45,7 +45,7 @@ The worst setup path runs from the `half` register through its output buffer to 
 
 ## Notes
 
-The flow's own final report gives one worst slack over both corners, with the platform's nominal extraction rules (6.416 ns setup and 0.177 ns hold). It says nothing of which corner set it, so the per-corner figures come from the separate sessions. Their worst hold slack agrees with the flow's within 1 ps.
+The flow's own final report gives one worst slack over both corners, with the platform's nominal extraction rules (6.416 ns setup and 0.177 ns hold). It says nothing of which corner set it, so the per-corner figures come from the runs of each corner. Their worst hold slack agrees with the flow's within 1 ps.
 
 Everything the flow prints goes to `flow.log` in the run's folder, because the bench takes every `name = number` line on standard output as a figure. When the flow fails, the script prints the log's last lines and exits with an error. The reader fails on a missing report, an unreadable line or a slack that times no path.
 
