@@ -6,7 +6,8 @@
 // fitted to .noise, so it is an estimate: ngspice's devices are silent in transient.
 // Every parameter is read from a file named by +rxfe_params=FILE, written by the model
 // bench from block simulations at one corner. +rxfe_seed=N seeds the noise and
-// +rxfe_noise=0 turns it off. A testbench may set offset_v and latch_offset_v after time 0.
+// +rxfe_noise=0 turns it off. A testbench may set offset_v, latch_offset_v, noise_on and
+// seed after time 0, for one case at a time.
 
 `timescale 1ps / 1fs
 
