@@ -233,20 +233,23 @@ TIME_LINE = re.compile(r"Total (elapsed|CPU) time[^=]*=\s*([0-9.eE+-]+)")
 
 
 def run_seconds(folder):
-    """Seconds of one simulation and how they were found."""
+    """Seconds of one simulation or command and how they were found."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
-        raise RunError(f"{folder}: no run.log")
+        # a command bench logs to command.log
+        log = folder / "command.log"
+    if not log.is_file():
+        raise RunError(f"{folder}: no run.log or command.log")
     found = {kind: float(value) for kind, value in TIME_LINE.findall(log.read_text(errors="replace"))}
     if "elapsed" in found:
         return found["elapsed"], "ngspice elapsed time"
     if "CPU" in found:
         return found["CPU"], "ngspice CPU time"
-    command = folder / "run.log.cmd"
+    command = log.with_name(log.name + ".cmd")
     if not command.is_file():
-        raise RunError(f"{folder}: no run.log.cmd to time the run by")
+        raise RunError(f"{folder}: no {command.name} to time the run by")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise RunError(f"{folder}: run.log is older than its command line, so the folder was copied or touched")
+        raise RunError(f"{folder}: {log.name} is older than its command line, so the folder was copied or touched")
     return seconds, "file times"

@@ -188,3 +188,16 @@ def test_run_time_with_no_start_fails(tmp_path):
     (tmp_path / "run.log").write_text("dac_point 0 0 0.01\n")
     with pytest.raises(RunError):
         run_data.run_seconds(tmp_path)
+
+
+def test_run_time_of_a_command_bench(tmp_path):
+    (tmp_path / "command.log.cmd").write_text("python3 benches/model.py\n")
+    (tmp_path / "command.log").write_text("bw_error_pct = 0.78\n")
+    os.utime(tmp_path / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(tmp_path / "command.log", (1009.0, 1009.0))
+    assert run_data.run_seconds(tmp_path) == (pytest.approx(9.0), "file times")
+
+
+def test_run_time_with_no_log_fails(tmp_path):
+    with pytest.raises(RunError):
+        run_data.run_seconds(tmp_path)

@@ -35,7 +35,7 @@ Light adds current in one direction only, so with the offset trimmed to zero in 
 
 ## Results
 
-The Cherry-Hooper core is drawn by `layout/ch_core.tcl` and every figure below comes from the channel with that core put back as its C-only extraction, while the other blocks run from their schematics (with estimated wire loads). For the four rows that the specification marks as extracted, the figure with the core's schematic is given beside it. The figures come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`, its `spec/table.md` and `spec/values.csv`), and the schematic figures from `signoff sim signoff/rxfe.toml ac noise --schematic` on the same day. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners.
+The Cherry-Hooper core is drawn by `layout/ch_core.tcl` and every transistor-level figure below comes from the channel with that core put back as its C-only extraction, while the other blocks run from their schematics (with estimated wire loads). For the four rows that the specification marks as extracted, the figure with the core's schematic is given beside it. The figures come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`, its `spec/table.md` and `spec/values.csv`), and the schematic figures from `signoff sim signoff/rxfe.toml ac noise --schematic` on the same day. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners.
 
 | Figure | Specification | At tt | Worst, corner | Core on its schematic, worst |
 |---|---|---|---|---|
@@ -78,7 +78,20 @@ The project's own rows, from the design reviews:
 | Smallest tail after a 1 ms ramp, of typical | at least 50% | 99.7% | 67.3%, ss_cold |
 | Bit errors sliced at zero differential | 0 | 0 | 0 at every corner |
 
-The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin of 81.9 to 84.0 deg on the extraction with its CMFB amplifier and the buffer as its load. The rows for the real-number model, the trim logic's bench, reset test and flow have no bench yet and stand on the pending list, with the datasheet and their two planted faults. Each block's shortest bench was also run at the crossings of the specification's ranges, outside CI (design note on the crossings).
+The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin of 81.9 to 84.0 deg on the extraction with its CMFB amplifier and the buffer as its load. The channel's configuration ends SIGNOFF PASS too, with every row met and its four planted faults caught. Each block's shortest bench was also run at the crossings of the specification's ranges, outside CI (design note on the crossings).
+
+The real-number model `rtl/rxfe_model.sv`, the trim logic's testbenches and its flow come from the same sign-off run.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Model bandwidth against the transistors at the same corner | at most 10% | 0.54 to 0.96% |
+| Model transimpedance at 1 MHz | at least 66 dBOhm | 70.3 dBOhm at ss_hot_rlow |
+| Failed checks of the trim logic's testbench around the model, 749 cases | 0 | 0 |
+| Unknown outputs of `trim_sar` after reset, 401 resets | 0 | 0 |
+| Routing, DRC and antenna violations of the routed `trim_sar` | 0 | 0 |
+| Worst setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | 6.407 ns and 0.178 ns |
+
+The datasheet (`doc/datasheet.md`) gives every row with its limit, worst figure, corner, source and run, the model's parameters at each corner, the untrimmed offset at each corner, the long PRBS eyes of the model, the run time of each bench, and plots of the main curves. The long eyes, 32768 bits of PRBS7 and PRBS15 at every corner with the model's noise on, have no bit error (record of long eyes, `doc/eyes.md`).
 
 The loop does not reach two of its own design targets, though every row it serves holds. Its integrator's DC gain is 44 to 45 dB (38 dB at ff, 1.71 V, 85 C) against 46 dB, and it adds about 72 nA rms of input noise at tt against a budget of 30 nA (design note on the average loop).
 
@@ -86,7 +99,7 @@ Wall time of one run of each bench at tt with the core extracted, eight benches 
 
 ## Building and testing
 
-The project needs `signoff`, the sign-off command, on the PATH, with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command, on the PATH, with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (matplotlib only for the plots). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
 The whole channel at typical (power-up, trim search and two PRBS7 periods), printing its figures:
 
@@ -94,7 +107,7 @@ The whole channel at typical (power-up, trim search and two PRBS7 periods), prin
 make sim
 ```
 
-Everything CI runs (netlists, the core's layout, the measurement code's tests, and `signoff run` on every configuration in `signoff/`: the channel at every corner with the mismatch samples and its planted fault, and the drawn core with its own):
+Everything CI runs (netlists, the core's layout, the measurement code's tests, and `signoff run` on every configuration in `signoff/`: the channel at every corner with the mismatch samples, the model, the trim logic's testbenches and flow and four planted faults, and the drawn core with its own):
 
 ```
 make check
@@ -104,8 +117,12 @@ The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, which `make layout` run
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI.
 
+The model's parameters come from the `model` bench at each corner (`signoff sim signoff/rxfe.toml model --corner tt`). `make eye` fits the model at every corner, runs PRBS7 and PRBS15 through it with the trim search and the average loop acting, and rewrites the record of long eyes, `doc/eyes.md` (about 80 s). `make model-eye-plot` then draws `doc/img/model_eye.png`. `make model-params` remakes `tests/cases/model_params_tt.txt`, the tt parameters that the trim logic's testbench reads, and must be run after a change to the channel.
+
+`make logic` runs the trim logic's testbench around the model and its reset test in Icarus (about 90 s), and `make flow` takes `trim_sar` through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners (about 100 s).
+
 The datasheet's plots and its figure table are made from a sign-off run of the channel. `make plots` (or `make plots RUN=build/signoff/NAME` for another run folder) draws the transimpedance at each corner, the input noise density, the DAC staircase and the link eye into `doc/img/` with matplotlib, which the rest of the project does not need. `python3 doc/datasheet_table.py build/signoff/rxfe build/signoff/ch_core --replace FILE` writes the table of every row, with its worst figure, corner, source and status, between the `<!-- figures:begin -->` and `<!-- figures:end -->` lines of a markdown file, followed by each bench's run times. Both read the run's `report.json`, `spec/values.csv` and the files that the benches write in their run folders (`zt_curve.txt` from `ac`, `noise_density.txt` from `noise`).
 
 `make netlists` writes every leaf's simulation netlist (with its estimated wire capacitance) to `build/sim/` and its LVS netlist to `build/lvs/`. The PRBS7 photocurrent in `tests/cases/` is generated by `tests/cases/make_prbs7.py`, and `make cases` checks that the committed copy is current.
 
-`.ci/run` took 1217 s (20 minutes) of wall time on an 8-core machine, with an empty HOME on a clean clone (2026-12-22). The channel's specification check took 1166 s of it and the drawn core's whole configuration about 20 s. That is longer than the 12 minutes aimed at, because the extracted core has one device a finger and slows the transient benches: `link` took 282 s a run at tt with the core extracted, against 88 to 100 s on the core's schematic in an earlier run.
+`.ci/run` took 1190 s (20 minutes) of wall time on an 8-core machine, with an empty HOME on a clean clone (2026-12-22). The channel's specification check took 1086 s of it and its four faults 74 s. The longest bench is `link`, 221 s a run at ss_hot with the core extracted, because the extracted core has one device a finger.

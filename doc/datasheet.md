@@ -1,0 +1,217 @@
+# koslinkfrontend: 622.08 Mb/s optical receive front end
+
+koslinkfrontend turns the photocurrent of an external photodiode into a differential voltage for a clock-and-data-recovery (CDR) block. It runs from one 1.8 V supply on SKY130 and is DC-coupled from input to output. An inverter-based shunt-feedback TIA and its matched dummy feed a split Cherry-Hooper amplifier with its own common-mode loop, and a diode-loaded buffer drives the CDR's 50 fF inputs. After reset a successive-approximation search (`trim_sar`) sets a signed 4-bit offset DAC at the two TIA inputs through a StrongARM latch. In operation a slow loop sinks the average photocurrent, so the eye is centred on zero differential, where the CDR slices.
+
+![Cherry-Hooper core as drawn](img/ch_core_layout.png)
+
+The Cherry-Hooper core above is drawn by `layout/ch_core.tcl` with the kit's device generators (4384 um^2). Both pairs are common-centroid with dummy fingers, the loads are interdigitated and the resistors are matched strips with dummy ends.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `pd` | input | photodiode anode and pad, the photocurrent flows into the pin |
+| `outp`, `outn` | output | differential output to the CDR, common mode 0.85 to 1.35 V |
+| `iref` | input | 10 uA from the chip's bias generator, flowing into the pin |
+| `code[3:0]`, `half` | input | offset DAC code and the half-step cell, from `trim_sar` |
+| `strobe` | input | latch clock, the latch resets while it is low |
+| `cmp` | output | latch decision, 1 when `outp` was above `outn` at the rising edge of `strobe` |
+| `blank` | input | from `trim_sar`, holds the average-photocurrent loop with its sink off while high |
+| `vdd`, `vss` | supply | 1.8 V (1.71 to 1.89 V) and ground |
+
+`trim_sar` (`rtl/trim_sar.sv`) adds these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | 77.76 MHz, the CDR's 622.08 MHz reference divided by 8 |
+| `rst_n` | input | asynchronous reset, released once the supply and `iref` have settled |
+| `cmp` | input | from the channel's latch |
+| `code[3:0]`, `half`, `strobe`, `blank` | output | to the channel |
+| `done` | output | high once the search has ended |
+
+## Operation
+
+After `rst_n` rises, `trim_sar` holds `blank` high and the DAC at code 8 with `half` on for 96 cycles (1.23 us), so the channel has settled from power-up before anything is read. It then decides bits 3 to 0 in three cycles each. A decision keeps the trial bit when the latch says the output is still positive, because a higher code lowers the output. `half` drops after the last bit, which leaves the output within half a step of zero, and two cycles later `done` rises and `blank` falls. The whole search takes 110 cycles (1.41 us). An offset beyond the DAC's reach ends at code 0 or 15.
+
+The photodiode must stay dark while `blank` is high. Once light arrives, the average loop integrates the output and sinks the mean photocurrent from `pd` (0 to 50 uA), so the ones and zeros sit either side of zero differential. The loop sets the channel's low cutoff between 100 and 250 kHz. In the dark a negative residual offset leaves the loop on its clamp, so no windup builds up however long the dark lasts.
+
+## Conditions
+
+Every figure is taken at each of these corners unless its row names fewer. The kit's process corners come with the poly resistors and MIM capacitors at their own extremes.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| ff_hot | ff | 1.89 V | 85 C | low |
+| ss_hot_rlow | ss | 1.71 V | 85 C | low (the project's own corner, where the tails have least headroom) |
+
+The photodiode is a 200 fF model behind 10 Ohm with a 100 fF pad, each output carries 50 fF, and `iref` comes from 10 uA with 1 MOhm and 100 fF beside it. Logic reaches the channel through kit inverters, so its edges are real.
+
+## Figures
+
+The table below has every row of the specification and of the project. The sources are these.
+
+- **extracted core** means the whole channel in ngspice with the Cherry-Hooper core put back as its C-only extraction and the other blocks as schematics with estimated wire loads.
+- **extracted** means the drawn core alone.
+- **model** means the real-number model `rtl/rxfe_model.sv`, with its parameters fitted at that corner by the `model` bench.
+- **RTL (Icarus)** and **routed netlist (OpenROAD)** are the trim logic's testbenches and its flow.
+
+Worst is the figure nearest its limit over the corners that the row names, and for rows with mismatch samples it is the worst sample or the statistic that the row names. ngspice's devices are silent in transient, so every noise figure comes from `.noise`, and the model's noise is an estimate fitted to it.
+
+The run times after the table are wall times of single runs, eight at a time on an 8-core machine. Each ngspice and Icarus run uses one thread, so its wall time is close to its CPU time. The flow runs OpenROAD on two threads.
+
+<!-- figures:begin -->
+| Row | What it is | Limit | Worst | Where | Samples | Source | Status | Run |
+|---|---|---|---|---|---|---|---|---|
+| `transimpedance` | differential output over photocurrent, at 1 MHz, extracted | at least 66 dBohm | 70.3 dBohm | ss_hot_rlow |  | extracted core | met | rxfe |
+| `bandwidth` | -3 dB frequency of the transimpedance, extracted | at least 400 MHz | 801.7 MHz | ss_hot |  | extracted core | met | rxfe |
+| `peaking` | largest rise of the transimpedance above its 1 MHz value, extracted | at most 1 dB | 0.3795 dB | ss_cold |  | extracted core | met | rxfe |
+| `noise` | input-referred noise current from .noise, integrated from 1 kHz to 500 MHz, extracted | at most 1 uA | 0.1661 uA | ss_hot_rlow |  | extracted core | met | rxfe |
+| `jitter` | deterministic jitter over two PRBS7 periods at 622.08 Mb/s, 20 uA peak to peak | at most 0.2 UI | 0.0103 UI | ff_hot |  | extracted core | met | rxfe |
+| `link_typical` | bit errors of the whole channel, trim logic acting, over two PRBS7 periods | at most 0 bits | 0 bits | tt |  | extracted core | met | rxfe |
+| `link` | bit errors of the whole channel, trim logic acting, over two PRBS7 periods | at most 0 bits | 0 bits | tt |  | extracted core | met | rxfe |
+| `cmfb_pm` | phase margin of the Cherry-Hooper common-mode feedback loop | at least 60 deg | 72.83 deg | ss_cold |  | extracted core | met | rxfe |
+| `tia_pm` | phase margin of the shunt-feedback TIA loop | at least 60 deg | 69.3 deg | ss_cold |  | extracted core | met | rxfe |
+| `ch_pm` | phase margin of the Cherry-Hooper TIA stage's differential feedback loop | at least 60 deg | 81.89 deg | ss_hot |  | extracted core | met | rxfe |
+| `startup` | time from the end of the supply ramp until the channel holds its operating point | at most 1000 ns | 15.5 ns | ss_hot |  | extracted core | met | rxfe |
+| `offset_trimmed` | magnitude of the output offset after the trim search, photocurrent blanked | at most 12 mV | 3.955 mV | ss_cold, sample 8 | worst of 12 | extracted core | met | rxfe |
+| `dac_step` | largest output change between adjacent offset DAC codes | at most 8 mV | 6.366 mV | ss_hot, sample 11 | worst of 12 | extracted core | met | rxfe |
+| `offset_untrimmed` | output offset with the DAC's contribution at zero, mean and 3 sigma (reported) | none (reported) | -26.1 mV | ss_hot | 3sigma of 12 | extracted core | reported | rxfe |
+| `power` | supply power of the channel, from a transient after start-up | at most 20 mW | 7.907 mW | tt |  | extracted core | met | rxfe |
+| `model_bandwidth` | model bandwidth against the transistors at the same corner | at most 10 % | 0.9585 % | ss_cold |  | model | met | rxfe |
+| `logic_bench` | failed checks of the trim logic's self-checking bench around the model | at most 0 | 0 | tt |  | RTL (Icarus) | met | rxfe |
+| `logic_reset` | outputs unknown after reset in Icarus | at most 0 | 0 | tt |  | RTL (Icarus) | met | rxfe |
+| `flow_violations` | routing and DRC violations of the trim logic's routed block | at most 0 | 0 | tt |  | routed netlist (OpenROAD) | met | rxfe |
+| `flow_setup_slack` | worst setup slack over the slow and fast corners | at least 0 ns | 6.407 ns | tt |  | routed netlist (OpenROAD) | met | rxfe |
+| `flow_hold_slack` | worst hold slack over the slow and fast corners | at least 0 ns | 0.178 ns | tt |  | routed netlist (OpenROAD) | met | rxfe |
+| `headroom` | transimpedance lost when the supply is 100 mV below the corner's | at most 1 dB | 0.4588 dB | ss_cold |  | extracted core | met | rxfe |
+| `saturation_margin` | smallest Vds - Vdsat of every tail, load and pair in the signal path, at the corner's supply | at least 50 mV | 79.59 mV | ss_hot_rlow |  | extracted core | met | rxfe |
+| `output_common_mode` | common mode of outp and outn into the CDR, from the operating point | 0.85 to 1.35 V | 1.307 V | ff_hot |  | extracted core | met | rxfe |
+| `low_cutoff` | low -3 dB corner of the transimpedance with 10 uA of light, set by the average-photocurrent loop | 100 to 250 kHz | 114.3 kHz | ss_hot_rlow |  | extracted core | met | rxfe |
+| `light_offset` | output mean under 10 uA of steady light, average loop closed | at most 12 mV | 4.132 mV | ff_hot, sample 12 | worst of 12 | extracted core | met | rxfe |
+| `light_range` | output mean under 50 uA of steady light, 100 mV below the corner's supply | at most 2 mV | 0.9793 mV | ss_hot |  | extracted core | met | rxfe |
+| `acquisition` | time from the light's start until the output mean stays within 2 mV, after the search and 20 us of dark, code one step off | at most 6 us | 4.641 us | ss_hot_rlow |  | extracted core | met | rxfe |
+| `dc_loop_pm` | phase margin of the average-photocurrent loop at 10 uA of light | at least 60 deg | 79.48 deg | ss_cold |  | extracted core | met | rxfe |
+| `tia_dummy_pm` | phase margin of the dummy TIA's own shunt-feedback loop | at least 60 deg | 68.57 deg | ss_hot_rlow |  | extracted core | met | rxfe |
+| `link_offset` | trimmed output offset in the link bench, after power-up and the search | at most 12 mV | 2.158 mV | ss_cold |  | extracted core | met | rxfe |
+| `latch_offset` | input offset of the trim latch in the channel, by a slow ramp at the buffer's outputs | at most 2 mV | 1.177 mV | ff_hot | sigma of 12 | extracted core | met | rxfe |
+| `startup_slow_ramp` | smallest tail current after a 1 ms supply ramp, as a share of its typical value | at least 50 % | 67.34 % | ss_cold |  | extracted core | met | rxfe |
+| `search_code` | distance of the searched code from the sample's own best code on its DAC staircase | at most 1 codes | 1 codes | tt, sample 1 | worst of 12 | extracted core | met | rxfe |
+| `dac_monotonic` | smallest output change between adjacent offset DAC codes, so a step of the wrong sign fails | at least 1 mV | 3.136 mV | ff_cold, sample 10 | worst of 12 | extracted core | met | rxfe |
+| `startup_tails` | smallest tail current at the end of the 1 us start-up, as a share of its typical value | at least 50 % | 67.34 % | ss_cold |  | extracted core | met | rxfe |
+| `startup_end` | largest difference of the channel's nodes at the end of the start-up run from its operating point | at most 2 mV | 0.02248 mV | ss_cold |  | extracted core | met | rxfe |
+| `offset_late_iref` | trimmed offset from a fixed -15 mV when iref arrives after the supply and reset follows it | at most 12 mV | 1.554 mV | ss_hot |  | extracted core | met | rxfe |
+| `slicing_at_zero` | bit errors of the link bench sliced at zero differential, as a plain CDR input would | at most 0 bits | 0 bits | tt |  | extracted core | met | rxfe |
+| `logic_reset_values` | outputs away from their reset values while rst_n is low, and restarts whose done is not at the 110th edge | at most 0 | 0 | tt |  | RTL (Icarus) | met | rxfe |
+| `model_transimpedance` | transimpedance of the real-number model at 1 MHz, from its fit at the corner | at least 66 dBohm | 70.3 dBohm | ss_hot_rlow |  | model | met | rxfe |
+| `core_pm` | phase margin of the TIA stage's feedback loop, on the extracted core with its CMFB amplifier and its next stage as load | at least 60 deg | 81.87 deg | ss_hot |  | extracted | met | ch_core |
+
+Written by `doc/datasheet_table.py` from the sign-off runs of rxfe (signoff 1.6c, PASS, 2026-12-22 04:14 UTC) and ch_core (signoff 1.6c, PASS, 2026-12-22 03:55 UTC).
+
+Wall time of the benches in the run of rxfe, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 1086 s, with runs in parallel.
+
+| Bench | Runs | Total (s) | Longest (s) | Longest at |
+|---|---|---|---|---|
+| ac | 6 | 13.3 | 2.9 | ff_cold |
+| noise | 6 | 10.0 | 2.3 | ss_cold |
+| loops | 6 | 23.6 | 4.9 | ff_cold |
+| startup | 6 | 70.2 | 14.1 | ss_hot_rlow |
+| startup_slow | 6 | 18.1 | 3.3 | ff_hot |
+| power | 1 | 1.9 | 1.9 | tt |
+| dac | 60 | 312.9 | 8.2 | ff_cold, sample 5 |
+| trim | 60 | 2069.2 | 44.5 | ss_hot, sample 12 |
+| trim_late | 6 | 245.9 | 41.8 | ff_hot |
+| latch | 60 | 3903.1 | 81.9 | tt, sample 1 |
+| light | 66 | 84.7 | 2.1 | ff_cold, sample 11 |
+| acquire | 6 | 179.4 | 32.9 | ff_cold |
+| link | 6 | 1262.2 | 220.5 | ss_hot |
+| model | 6 | 54.8 | 12.6 | ff_cold |
+| logic | 1 | 83.8 | 83.8 | tt |
+| flow | 1 | 77.3 | 77.3 | tt |
+
+Wall time of the benches in the run of ch_core, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 3 s, with runs in parallel.
+
+| Bench | Runs | Total (s) | Longest (s) | Longest at |
+|---|---|---|---|---|
+| core | 5 | 4.6 | 1.0 | ss_cold |
+<!-- figures:end -->
+
+## Offset before trim
+
+The untrimmed offset is the mean output at code 7 with `half` off and code 8 with `half` on, the one pair of settings where the DAC's currents cancel. The table gives the mean less and plus three sigma over 12 fixed-seed mismatch samples at each corner, from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`), with the core extracted.
+
+| Corner | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|
+| tt | -25.8 | +22.8 |
+| ss_cold | -25.9 | +23.3 |
+| ss_hot | -26.1 | +23.1 |
+| ff_cold | -25.3 | +22.5 |
+| ff_hot | -24.7 | +21.2 |
+
+Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). After the search the worst sample was left 3.96 mV from zero (ss_cold, row `offset_trimmed`), and no sample ended more than one code from its own best code on its staircase (row `search_code`).
+
+## Model
+
+`rtl/rxfe_model.sv` is a real-number SystemVerilog model of the channel at a fixed step of 1/32 UI (50.2 ps). A low-frequency transimpedance sits behind a complex pole pair and one real pole. The offset, the DAC's output at each code and half state, and the average loop's sink act as currents at the input. The loop is an integrator on the output, clamped to 0 to 50 uA and held while `blank` is high, and the latch decides at the rising edge of `strobe` against its own offset. Input noise is white plus a part rising with frequency, drawn from a seeded generator. It is fitted to `.noise` from 1 MHz to 500 MHz, so it is an estimate.
+
+The `model` bench simulates the channel's cells at the corner it runs at (dark AC, noise at 10 uA, and the 16 codes in both half states), fits the parameters, and runs the model in Icarus on a 1 uA step and on a swept tone. The table gives its figures from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`). "Transistors" means the channel with the core extracted.
+
+| Corner | Zt, model and transistors (dBOhm) | Bandwidth, model (MHz) | Bandwidth, transistors (MHz) | Error (%) | f0 (GHz) | Q | Real pole (GHz) | Low cutoff (kHz) | White noise (pA/sqrt(Hz)) | Noise, fit and .noise (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 73.56 | 970.7 | 963.2 | 0.78 | 1.018 | 0.715 | 2.68 | 149.9 | 5.68 | 0.126 / 0.139 |
+| ss_cold | 73.91 | 925.6 | 916.8 | 0.96 | 0.814 | 0.840 | 4.21 | 168.6 | 4.95 | 0.111 / 0.127 |
+| ss_hot | 74.73 | 807.5 | 801.5 | 0.75 | 0.787 | 0.750 | 3.00 | 124.9 | 5.79 | 0.134 / 0.145 |
+| ff_cold | 72.21 | 1172.0 | 1161.7 | 0.89 | 1.415 | 0.681 | 2.18 | 192.2 | 5.43 | 0.118 / 0.133 |
+| ff_hot | 72.20 | 910.2 | 917.6 | 0.81 | 1.482 | 0.724 | 1.01 | 132.1 | 6.58 | 0.144 / 0.150 |
+| ss_hot_rlow | 70.30 | 1018.3 | 1012.8 | 0.54 | 0.932 | 0.820 | 3.04 | 114.2 | 7.02 | 0.154 / 0.167 |
+
+The model's transimpedance equals the transistors' at 1 MHz by construction, and its bandwidth is within 1% at every corner against the specification's 10%. The fitted noise leaves out the rise below 1 MHz, where the average loop takes the gain away, so it integrates to 4 to 13% less than `.noise` over 1 kHz to 500 MHz (design note on fitting the model).
+
+## Long eyes
+
+`make eye` runs the model at every corner on PRBS7 and PRBS15, 32768 judged bits each, at 20 uA peak to peak with the trim search and the average loop acting and the model's noise on. Each eye is sliced at zero differential. Every eye is open with no bit error. The smallest eye is 55.4 mV on PRBS15 at ss_hot_rlow, and the crossings spread over at most 0.076 UI, noise included. The full table, with the command that made it, is the record of long eyes (`doc/eyes.md`).
+
+![Long eye of the model](img/model_eye.png)
+
+The model's eye at tt on PRBS7 is 87.8 mV open, against 92.9 mV from the transistors over two PRBS7 periods in the `link` bench of the sign-off run. PRBS15 closes the eye by another 4 to 8 mV, because its long runs of equal bits let the output wander below the loop's low cutoff.
+
+## Trim logic
+
+`trim_sar` is checked in Icarus by a self-checking testbench around the model at its tt parameters and by a reset test, both run by the `logic` bench (design note on the trim search's testbenches). The testbench runs 749 cases over output offsets from -60 to +60 mV with latch offsets of 0, +-1.2 and +-3.6 mV, and 24 cases with the model's noise on. It checks each final code against the ideal search and the nearest-zero code on the model's own DAC table, the clamp at code 0 or 15, the 110 cycles from reset to `done` and every strobe. The reset test asserts `rst_n` 401 times from a fixed seed (139 times mid-search and 67 times on the edge where `done` rises) and counts every unknown output from the first reset on.
+
+The flow takes `trim_sar` through the stock OpenROAD flow on sky130hd at 77.76 MHz, with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and times the routed block again at each corner with that corner's extraction (design note on the trim logic's flow).
+
+| Figure | Value |
+|---|---|
+| Failed checks of the testbench | 0 of 749 cases |
+| Unknown outputs after reset | 0 |
+| Wrong reset values or restarts | 0 |
+| Routing, DRC and antenna violations | 0 |
+| Setup slack, slow and fast | 6.407 ns and 7.422 ns |
+| Hold slack, slow and fast | 0.526 ns and 0.178 ns |
+| Cells without taps and fillers | 103 (22 registers), 1217 um^2 of cells in a 3337 um^2 core |
+
+These come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`).
+
+## Plots
+
+Each plot is drawn by `doc/plots.py` from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`), with the core extracted, except the model's eye, which `doc/plot_model_eye.py` draws from the work folder of `make eye`. Each says its source in its title.
+
+![Transimpedance at each corner](img/zt_corners.png)
+
+The dark transimpedance at the corner's supply. ss_hot_rlow has the lowest gain, because its poly resistors, RF among them, are at their low extreme. ss_hot has the lowest bandwidth.
+
+![Input noise density](img/noise_density.png)
+
+The input-referred noise density at tt and at the noisiest corner. With 10 uA of light the average loop's sink and integrator add noise below 1 MHz, where the loop also takes the gain away.
+
+![DAC staircase](img/dac_staircase.png)
+
+The output at each code for the 12 mismatch samples at tt, both half states. The staircase crosses zero for every sample, and `half` raises the output by about half a step.
+
+![Link eye](img/link_eye.png)
+
+The whole channel at tt, with the trim logic and the average loop acting, over two PRBS7 periods at 622.08 Mb/s and 20 uA peak to peak, folded on the unit interval.
