@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -47,21 +46,10 @@ def failed_checks(path):
     return [line for line in Path(path).read_text().splitlines() if line.startswith("FAIL")]
 
 
-def run(command, folder, log):
-    with open(folder / log, "w") as out:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise measure.MeasureError(f"{command[0]} is not installed") from None
-    if result.returncode != 0:
-        raise measure.MeasureError(f"{' '.join(map(str, command))} failed, see {folder / log}")
-    return folder / log
-
-
 def bench(folder, name, sources, plusargs, names):
     sources = [str(ROOT / source) for source in sources]
-    run(["iverilog", "-g2012", "-o", f"{name}.vvp", *sources], folder, f"{name}_iverilog.log")
-    log = run(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
+    measure.run_logged(["iverilog", "-g2012", "-o", f"{name}.vvp", *sources], folder, f"{name}_iverilog.log")
+    log = measure.run_logged(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
     for line in failed_checks(log)[:SHOWN_FAILURES]:
         print(line, file=sys.stderr)
     return read_figures(log, names)

@@ -2,6 +2,7 @@
 
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -224,6 +225,20 @@ def settle_time(t, traces, bands, after):
         if len(outside):
             latest = max(latest, float(t[min(outside[-1] + 1, len(t) - 1)]))
     return latest - after
+
+
+# Tool runs with their output in a log beside the results
+
+def run_logged(command, folder, log):
+    folder = Path(folder)
+    with open(folder / log, "w") as out:
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise MeasureError(f"{command[0]} is not installed") from None
+    if result.returncode != 0:
+        raise MeasureError(f"{' '.join(map(str, command))} failed, see {folder / log}")
+    return folder / log
 
 
 def report(figures):

@@ -1,7 +1,6 @@
 """Model bench: block simulations at the corner, the model's fit, and the model against them in Icarus."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,13 +16,6 @@ DECKS = ("ac", "noise", "dac")
 # the average loop's sink range, from the dc_cancel design
 SINK_MAX_A = 50e-6
 TONE_A = 1e-6
-
-
-def run(command, folder, log):
-    with open(folder / log, "w") as out:
-        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"{' '.join(map(str, command))} failed, see {log}")
 
 
 def standard_cells():
@@ -44,7 +36,7 @@ def simulate(folder):
         text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", str(ROOT))
         text = text.replace("@CELLS@", str(standard_cells()))
         (folder / f"model_{name}.sp").write_text(text)
-        run(["ngspice", "-b", f"model_{name}.sp"], folder, f"model_{name}.log")
+        measure.run_logged(["ngspice", "-b", f"model_{name}.sp"], folder, f"model_{name}.log")
 
 
 def fit(folder):
@@ -79,9 +71,9 @@ def fit(folder):
 def run_model(folder, bw_hz):
     tones = [1e6] + list(np.geomspace(0.2 * bw_hz, 3 * bw_hz, 48))
     (folder / "model_tones.txt").write_text("".join(f"{f:.6e}\n" for f in tones))
-    run(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / "rtl" / "rxfe_model.sv"),
+    measure.run_logged(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / "rtl" / "rxfe_model.sv"),
          str(ROOT / "benches" / "model_tb.sv")], folder, "model_iverilog.log")
-    run(["vvp", "-n", "model_tb.vvp", "+rxfe_params=model_params.txt", "+rxfe_noise=0", "+tones=model_tones.txt",
+    measure.run_logged(["vvp", "-n", "model_tb.vvp", "+rxfe_params=model_params.txt", "+rxfe_noise=0", "+tones=model_tones.txt",
          "+out=model_run.txt"], folder, "model_vvp.log")
     (amplitude, start, points), record = model_fit.read_record(folder / "model_run.txt")
     step_zt, rise_s = model_fit.step_figures(amplitude, points, start)

@@ -152,7 +152,7 @@ or row that now shows it. No requirement was eased.
        times.
      - minor
      - The light is held at its steady mean from ``done`` until 5.5 us later, then PRBS7
-       runs with 32 lead-in bits before the two judged periods.
+       runs with a 32-bit preamble before the two judged periods.
      - The CPU time of each bench at tt, in the project's overview.
    * - C1
      - At ss, 1.71 V, 85 C with the poly resistors low, the buffer tail sat 56 mV into

@@ -80,7 +80,7 @@ The project's own rows, from the design reviews:
 
 The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin of 81.9 to 84.0 deg on the extraction with its CMFB amplifier and the buffer as its load. The channel's configuration ends SIGNOFF PASS too, with every row met and its four planted faults caught. Each block's shortest bench was also run at the crossings of the specification's ranges, outside CI (design note on the crossings).
 
-The real-number model `rtl/rxfe_model.sv`, the trim logic's testbenches and its flow come from the same sign-off run.
+The figures of the real-number model `rtl/rxfe_model.sv` (model, fitted at each corner to the channel with the core extracted), the trim logic's testbenches (RTL in Icarus) and its flow (routed netlist in OpenROAD) come from the same sign-off run.
 
 | Figure | Limit | Value |
 |---|---|---|
