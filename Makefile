@@ -36,7 +36,7 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 
 # trim search around the model, and the reset test, in Icarus
 logic:
-	$(PYTHON) benches/logic.py
+	$(PYTHON) rtl/tb/logic.py
 
 # trim search through the stock OpenROAD flow, into build/flow
 flow:
@@ -51,7 +51,7 @@ model-params: all
 
 # long PRBS7 and PRBS15 eyes of the model at every corner, recorded in doc/eyes.md
 eye: all
-	$(PYTHON) benches/eye.py
+	$(PYTHON) model/eye.py
 
 # Cherry-Hooper core, drawn by Magic from the kit's generators
 # Magic exits 0 when its script fails, so the GDS is removed first and checked after.

@@ -31,6 +31,9 @@ xbuf yp yn outp outn ib_buf vdd 0 obuf
 cload_p outp 0 50f
 cload_n outn 0 50f
 
+* Gm pair's p-well junction to vdd, which the C-only extraction counts only in part
+cwell xch.gs vdd 44f
+
 * wiring between blocks
 cw_tia tia_out 0 10f
 cw_dummy_out dummy_out 0 10f

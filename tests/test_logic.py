@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl" / "tb"))
 
 import logic  # noqa: E402
 import measure  # noqa: E402
@@ -18,7 +19,7 @@ cycles = 110
 clamped = 230
 off_nearest = 209
 noise_off_search = 6
-benches/logic_tb.sv:238: $finish called at 1155863231000 (1fs)
+rtl/tb/logic_tb.sv:238: $finish called at 1155863231000 (1fs)
 """
 
 
@@ -58,7 +59,7 @@ def test_a_missing_log_fails(tmp_path):
 
 def test_the_script_fails_without_icarus(tmp_path):
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "logic.py")],
+        [sys.executable, str(ROOT / "rtl" / "tb" / "logic.py")],
         env={"SIGNOFF_DIR": str(tmp_path), "PATH": str(tmp_path)},
         capture_output=True,
         text=True,

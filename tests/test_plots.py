@@ -191,7 +191,7 @@ def test_run_time_with_no_start_fails(tmp_path):
 
 
 def test_run_time_of_a_command_bench(tmp_path):
-    (tmp_path / "command.log.cmd").write_text("python3 benches/model.py\n")
+    (tmp_path / "command.log.cmd").write_text("python3 model/model.py\n")
     (tmp_path / "command.log").write_text("bw_error_pct = 0.78\n")
     os.utime(tmp_path / "command.log.cmd", (1000.0, 1000.0))
     os.utime(tmp_path / "command.log", (1009.0, 1009.0))

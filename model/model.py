@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import model_fit  # noqa: E402
+import fit  # noqa: E402
 from dac_post import read_points  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +33,7 @@ def simulate(folder):
     if not header or not netlist:
         raise measure.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
     for name in DECKS:
-        text = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
+        text = (ROOT / "model" / "decks" / f"{name}.sp").read_text()
         text = text.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", str(ROOT))
         text = text.replace("@CELLS@", str(standard_cells()))
         (folder / f"model_{name}.sp").write_text(text)
@@ -40,45 +41,45 @@ def simulate(folder):
 
 
 def fit(folder):
-    f_dark, zt_dark = model_fit.read_response(folder / "model_ac_dark.txt")
-    f_light, zt_light = model_fit.read_response(folder / "model_ac_light.txt")
-    f_noise, density = model_fit.read_noise(folder / "model_noise.txt")
-    offset, dac = model_fit.dac_table(*read_points(folder / "model_dac.log"))
+    f_dark, zt_dark = fit.read_response(folder / "model_ac_dark.txt")
+    f_light, zt_light = fit.read_response(folder / "model_ac_light.txt")
+    f_noise, density = fit.read_noise(folder / "model_noise.txt")
+    offset, dac = fit.dac_table(*read_points(folder / "model_dac.log"))
 
-    parameters = model_fit.fit_poles(f_dark, zt_dark)
-    white, slope = model_fit.fit_noise(f_noise, density)
+    parameters = fit.fit_poles(f_dark, zt_dark)
+    white, slope = fit.fit_noise(f_noise, density)
     parameters |= {
-        "f_low_hz": model_fit.low_cutoff(f_light, zt_light),
+        "f_low_hz": fit.low_cutoff(f_light, zt_light),
         "sink_max_a": SINK_MAX_A,
         "noise_white": white,
         "noise_slope": slope,
         "offset_v": offset,
         "latch_offset_v": 0.0,
     }
-    model_fit.write_parameters(folder / "model_params.txt", parameters, dac)
+    fit.write_parameters(folder / "model_params.txt", parameters, dac)
 
-    zt_db, bw_hz, peaking = model_fit.bandwidth(f_dark, zt_dark)
+    zt_db, bw_hz, peaking = fit.bandwidth(f_dark, zt_dark)
     fitted = np.sqrt(white ** 2 + (slope * f_noise) ** 2)
     return parameters, {
         "spice_zt_dbohm": zt_db,
         "spice_bw_mhz": bw_hz / 1e6,
         "spice_peaking_db": peaking,
-        "spice_irn_ua": model_fit.noise_total(f_noise, density) * 1e6,
-        "fit_irn_ua": model_fit.noise_total(f_noise, fitted) * 1e6,
+        "spice_irn_ua": fit.noise_total(f_noise, density) * 1e6,
+        "fit_irn_ua": fit.noise_total(f_noise, fitted) * 1e6,
     }
 
 
 def run_model(folder, bw_hz):
     tones = [1e6] + list(np.geomspace(0.2 * bw_hz, 3 * bw_hz, 48))
     (folder / "model_tones.txt").write_text("".join(f"{f:.6e}\n" for f in tones))
-    measure.run_logged(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / "rtl" / "rxfe_model.sv"),
-         str(ROOT / "benches" / "model_tb.sv")], folder, "model_iverilog.log")
+    measure.run_logged(["iverilog", "-g2012", "-o", "model_tb.vvp", str(ROOT / "model" / "rxfe_model.sv"),
+         str(ROOT / "model" / "model_tb.sv")], folder, "model_iverilog.log")
     measure.run_logged(["vvp", "-n", "model_tb.vvp", "+rxfe_params=model_params.txt", "+rxfe_noise=0", "+tones=model_tones.txt",
          "+out=model_run.txt"], folder, "model_vvp.log")
-    (amplitude, start, points), record = model_fit.read_record(folder / "model_run.txt")
-    step_zt, rise_s = model_fit.step_figures(amplitude, points, start)
-    frequency, gain = model_fit.swept_response(record, TONE_A)
-    zt_db, model_bw_hz, peaking = model_fit.bandwidth(frequency, gain.astype(complex))
+    (amplitude, start, points), record = fit.read_record(folder / "model_run.txt")
+    step_zt, rise_s = fit.step_figures(amplitude, points, start)
+    frequency, gain = fit.swept_response(record, TONE_A)
+    zt_db, model_bw_hz, peaking = fit.bandwidth(frequency, gain.astype(complex))
     return {
         "zt_dbohm": zt_db,
         "bw_mhz": model_bw_hz / 1e6,

@@ -5,10 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 SEARCH_FIGURES = ("failures", "cases", "cycles", "clamped", "off_nearest", "noise_off_search")
 RESET_FIGURES = ("unknown_outputs", "reset_failures", "resets", "resets_mid_search", "resets_at_done",
@@ -60,9 +60,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if not PARAMETERS.is_file():
         raise measure.MeasureError(f"{PARAMETERS}: the model's parameters are missing; run make model-params")
-    figures = bench(folder, "logic_tb", ["rtl/trim_sar.sv", "rtl/rxfe_model.sv", "benches/logic_tb.sv"],
+    figures = bench(folder, "logic_tb", ["rtl/trim_sar.sv", "model/rxfe_model.sv", "rtl/tb/logic_tb.sv"],
                     [f"+rxfe_params={PARAMETERS}", "+rxfe_noise=0"], SEARCH_FIGURES)
-    figures |= bench(folder, "reset_tb", ["rtl/trim_sar.sv", "benches/reset_tb.sv"], [], RESET_FIGURES)
+    figures |= bench(folder, "reset_tb", ["rtl/trim_sar.sv", "rtl/tb/reset_tb.sv"], [], RESET_FIGURES)
     measure.report(figures)
 
 

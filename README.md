@@ -14,7 +14,7 @@ koslinkfrontend is the receive front end of a 622.08 Mb/s optical link on SKY130
  bias: constant-gm cell ─► Gm, TIA-stage and buffer tails;  iref ─► OTA tail, DAC and dc_cancel
 ```
 
-The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.spice`, the search is `rtl/trim_sar.sv`, and the benches are plain ngspice decks in `benches/`. The design review, with the test or run that covers each finding, and the design notes are under `doc/`.
+The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.spice`, the search is `rtl/trim_sar.sv` with its testbenches in `rtl/tb/`, the benches are plain ngspice decks in `benches/`, and the real-number model, its fit and its own testbenches are in `model/`. The design review, with the test or run that covers each finding, and the design notes are under `doc/`.
 
 ## Ports
 
@@ -80,7 +80,7 @@ The project's own rows, from the design reviews:
 
 The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin of 81.9 to 84.0 deg on the extraction with its CMFB amplifier and the buffer as its load. The channel's configuration ends SIGNOFF PASS too, with every row met and its four planted faults caught. Each block's shortest bench was also run at the crossings of the specification's ranges, outside CI (design note on the crossings).
 
-The figures of the real-number model `rtl/rxfe_model.sv` (model, fitted at each corner to the channel with the core extracted), the trim logic's testbenches (RTL in Icarus) and its flow (routed netlist in OpenROAD) come from the same sign-off run.
+The figures of the real-number model `model/rxfe_model.sv` (model, fitted at each corner to the channel with the core extracted), the trim logic's testbenches (RTL in Icarus) and its flow (routed netlist in OpenROAD) come from the same sign-off run.
 
 | Figure | Limit | Value |
 |---|---|---|

@@ -56,7 +56,7 @@ The table below has every row of the specification and of the project. The sourc
 
 - **extracted core** means the whole channel in ngspice with the Cherry-Hooper core put back as its C-only extraction and the other blocks as schematics with estimated wire loads.
 - **extracted** means the drawn core alone.
-- **model** means the real-number model `rtl/rxfe_model.sv`, with its parameters fitted at that corner by the `model` bench.
+- **model** means the real-number model `model/rxfe_model.sv`, with its parameters fitted at that corner by the `model` bench.
 - **RTL (Icarus)** and **routed netlist (OpenROAD)** are the trim logic's testbenches and its flow.
 
 Worst is the figure nearest its limit over the corners that the row names, and for rows with mismatch samples it is the worst sample or the statistic that the row names. ngspice's devices are silent in transient, so every noise figure comes from `.noise`, and the model's noise is an estimate fitted to it.
@@ -155,7 +155,7 @@ Every sample lies within the DAC's reach, which is 7.5 times the smallest step. 
 
 ## Model
 
-`rtl/rxfe_model.sv` is a real-number SystemVerilog model of the channel at a fixed step of 1/32 UI (50.2 ps). A low-frequency transimpedance sits behind a complex pole pair and one real pole. The offset, the DAC's output at each code and half state, and the average loop's sink act as currents at the input. The loop is an integrator on the output, clamped to 0 to 50 uA and held while `blank` is high, and the latch decides at the rising edge of `strobe` against its own offset. Input noise is white plus a part rising with frequency, drawn from a seeded generator. It is fitted to `.noise` from 1 MHz to 500 MHz, so it is an estimate.
+`model/rxfe_model.sv` is a real-number SystemVerilog model of the channel at a fixed step of 1/32 UI (50.2 ps). A low-frequency transimpedance sits behind a complex pole pair and one real pole. The offset, the DAC's output at each code and half state, and the average loop's sink act as currents at the input. The loop is an integrator on the output, clamped to 0 to 50 uA and held while `blank` is high, and the latch decides at the rising edge of `strobe` against its own offset. Input noise is white plus a part rising with frequency, drawn from a seeded generator. It is fitted to `.noise` from 1 MHz to 500 MHz, so it is an estimate.
 
 The `model` bench simulates the channel's cells at the corner it runs at (dark AC, noise at 10 uA, and the 16 codes in both half states), fits the parameters, and runs the model in Icarus on a 1 uA step and on a swept tone. The table gives its figures from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`). "Transistors" means the channel with the core extracted.
 

@@ -1,6 +1,6 @@
 # Testbenches of the trim search
 
-`trim_sar` is checked in Icarus by two testbenches, both run by `benches/logic.py` (the `logic` bench, or `make logic`). The first closes the loop through the real-number model `rxfe_model` at its tt parameters, so the search reads a real latch decision from a settled output. The second drives `trim_sar` alone and resets it at awkward moments.
+`trim_sar` is checked in Icarus by two testbenches, both run by `rtl/tb/logic.py` (the `logic` bench, or `make logic`). The first closes the loop through the real-number model `rxfe_model` at its tt parameters, so the search reads a real latch decision from a settled output. The second drives `trim_sar` alone and resets it at awkward moments.
 
 ## Search around the model
 
@@ -31,7 +31,7 @@ The model's noise is off in the first 725 cases, which must match exactly.
 
 ## Reset test
 
-`benches/reset_tb.sv` runs `trim_sar` with `cmp` drawn afresh at each strobe. Icarus starts every register at X, and the clock runs for three edges before the first reset, so a register that the reset misses stays unknown. `rst_n` is then asserted 401 times at moments drawn from a fixed seed. These include the edge on which `done` rises (67 times), mid-search after the 96 wait cycles (139 times), during the wait, after `done`, and between edges as well as on a rising edge (166 times). Each reset is held for up to 3 cycles, sometimes for less than one with no edge inside it. Release is kept at least 1 ns clear of a rising edge, as the flops' recovery and removal times require.
+`rtl/tb/reset_tb.sv` runs `trim_sar` with `cmp` drawn afresh at each strobe. Icarus starts every register at X, and the clock runs for three edges before the first reset, so a register that the reset misses stays unknown. `rst_n` is then asserted 401 times at moments drawn from a fixed seed. These include the edge on which `done` rises (67 times), mid-search after the 96 wait cycles (139 times), during the wait, after `done`, and between edges as well as on a rising edge (166 times). Each reset is held for up to 3 cycles, sometimes for less than one with no edge inside it. Release is kept at least 1 ns clear of a rising edge, as the flops' recovery and removal times require.
 
 From the first assertion on, every X or Z on `code`, `half`, `strobe`, `blank` and `done` is counted at both edges of the clock and 1 fs after every output change (`unknown_outputs`). While `rst_n` is low the outputs must hold their reset values (code 8, `half` and `blank` high, `strobe` and `done` low). After each release `done` must be low up to the 109th rising edge and high from the 110th. Both kinds of miss are counted in `reset_failures`, which the project's row `logic_reset_values` holds to zero.
 
