@@ -190,7 +190,8 @@ def loop_margin(frequency, gain):
 # Offset DAC: steps and the untrimmed offset
 
 def dac_figures(output_half0, output_half1):
-    """Steps between adjacent codes (at each half state) and the offset with the DAC at zero.
+    """Steps between adjacent codes (at each half state), the half cell's share of a step,
+    and the offset with the DAC at zero.
 
     Each argument lists the differential output in volts at codes 0 to 15. The DAC's
     currents cancel between code 7 with half = 0 and code 8 with half = 1.
@@ -202,11 +203,18 @@ def dac_figures(output_half0, output_half1):
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
         raise MeasureError("a DAC output is missing")
     steps = np.concatenate([low[:-1] - low[1:], high[:-1] - high[1:]])
+
+    # half-step cell: its mean shift over the median step, which a carry error leaves alone
+    step = float(np.median(steps))
+    if abs(step) < 1e-9:
+        raise MeasureError("the DAC's staircase has no step to compare the half cell with")
+    half_ratio = float(np.mean(high - low)) / step
     return {
         "step_max_mv": 1e3 * float(steps.max()),
         "step_min_mv": 1e3 * float(steps.min()),
         "steps_mv": [1e3 * float(s) for s in steps],
         "offset_untrimmed_mv": 1e3 * 0.5 * float(low[7] + high[8]),
+        "half_ratio": half_ratio,
     }
 
 

@@ -240,6 +240,24 @@ def test_dac_wrong_sign_step_is_negative():
     assert figures["step_max_mv"] < 0
 
 
+def test_half_cell_is_half_a_step():
+    figures = measure.dac_figures(*staircase(0.003, 0.0045, carry=0.0065))
+    assert figures["half_ratio"] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.5])
+def test_half_cell_share_follows_its_shift(share):
+    low, high = staircase(0.0, 0.004)
+    high = [value + share * 0.004 for value in low]
+    assert measure.dac_figures(low, high)["half_ratio"] == pytest.approx(share, abs=1e-9)
+
+
+def test_half_ratio_needs_a_staircase():
+    flat = [0.001] * 16
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.dac_figures(flat, flat)
+
+
 def test_dac_missing_code_fails(tmp_path):
     log = tmp_path / "run.log"
     lines = [f"dac_point {h} {c} 0.001" for h in (0, 1) for c in range(16) if (h, c) != (1, 9)]
