@@ -10,6 +10,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set inputs [list [get_ports rst_n] [get_ports cmp]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_load 0.02 [all_outputs]
+set_max_fanout 16 [current_design]
 
 # Port budgets
 # cmp comes from the latch that strobe clocks, so it cannot move before a register's

@@ -24,6 +24,32 @@ set paths $::env(CORNER_OUT)/$::env(CORNER_NAME)_paths.rpt
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 > $paths
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3 >> $paths
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $paths
+report_clock_latency -clock clk >> $paths
+
+# Electrical violators
+# The counts are taken after report_check_types, which sets up the fanout check.
+set slew_violations [sta::max_slew_violation_count]
+set capacitance_violations [sta::max_capacitance_violation_count]
+set fanout_violations [sta::max_fanout_violation_count]
+
+# Port paths and the tree's latency
+with_output_to_variable latency { report_clock_latency -clock clk }
+if { ![regexp {\n\s*([-0-9.]+)\s+([-0-9.]+)\s+latency\n} $latency all latency_min latency_max] } {
+  puts stderr "corner_timing: no clock latency in the report"
+  exit 1
+}
+proc port_slack { args } {
+  set ends [find_timing_paths {*}$args]
+  if { [llength $ends] == 0 } {
+    puts stderr "corner_timing: no path for $args"
+    exit 1
+  }
+  return [expr { [[lindex $ends 0] slack] * 1e9 }]
+}
+set input_setup [port_slack -from [all_inputs] -path_delay max]
+set input_hold [port_slack -from [all_inputs] -path_delay min]
+set output_setup [port_slack -to [all_outputs] -path_delay max]
+set output_hold [port_slack -to [all_outputs] -path_delay min]
 
 # Signal nets with pins but no wire
 set unrouted 0
@@ -47,4 +73,13 @@ puts $summary "rc [file tail $::env(CORNER_RCX)]"
 puts $summary "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts $summary "hold_slack_ns [format %.4f [worst_slack -min]]"
 puts $summary "unrouted_nets $unrouted"
+puts $summary "slew_violations $slew_violations"
+puts $summary "capacitance_violations $capacitance_violations"
+puts $summary "fanout_violations $fanout_violations"
+puts $summary "clock_latency_min_ns $latency_min"
+puts $summary "clock_latency_max_ns $latency_max"
+puts $summary "input_setup_slack_ns [format %.4f $input_setup]"
+puts $summary "input_hold_slack_ns [format %.4f $input_hold]"
+puts $summary "output_setup_slack_ns [format %.4f $output_setup]"
+puts $summary "output_hold_slack_ns [format %.4f $output_hold]"
 close $summary

@@ -3,10 +3,15 @@
 import json
 import math
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
 STAGE = Path("sky130hd") / "trim_sar" / "base"
+COUNTS = ("unrouted_nets", "slew_violations", "capacitance_violations", "fanout_violations")
+SLACKS = ("setup_slack_ns", "hold_slack_ns", "input_setup_slack_ns", "input_hold_slack_ns",
+          "output_setup_slack_ns", "output_hold_slack_ns")
+LATENCIES = ("clock_latency_min_ns", "clock_latency_max_ns")
 
 
 class ReportError(Exception):
@@ -49,6 +54,22 @@ def count_drc_report(path):
     return count
 
 
+def count_klayout_report(path, top):
+    # a report database with one item for each marker
+    if not path.is_file():
+        raise ReportError(f"{path}: no KLayout DRC report")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a report database ({error})") from None
+    if root.tag != "report-database" or root.findtext("top-cell") != top:
+        raise ReportError(f"{path}: not a DRC report of {top}")
+    items = root.find("items")
+    if items is None:
+        raise ReportError(f"{path}: no items section")
+    return len(items.findall("item"))
+
+
 # Our own corner summaries
 
 def read_summary(path, corner):
@@ -65,19 +86,22 @@ def read_summary(path, corner):
     if fields.get("corner") != corner:
         raise ReportError(f"{path}: not the {corner} corner's summary")
     summary = {}
-    for key in ("setup_slack_ns", "hold_slack_ns", "unrouted_nets"):
+    for key in COUNTS + SLACKS + LATENCIES:
         if key not in fields:
             raise ReportError(f"{path}: no {key}")
         try:
-            summary[key] = int(fields[key]) if key == "unrouted_nets" else float(fields[key])
+            summary[key] = int(fields[key]) if key in COUNTS else float(fields[key])
         except ValueError:
             raise ReportError(f"{path}: unreadable {key} {fields[key]!r}") from None
-    for key in ("setup_slack_ns", "hold_slack_ns"):
+    for key in SLACKS:
         # OpenSTA reports a huge slack when no path was timed
         if not math.isfinite(summary[key]) or abs(summary[key]) > 1e6:
             raise ReportError(f"{path}: {key} of {summary[key]} times no path")
-    if summary["unrouted_nets"] < 0:
-        raise ReportError(f"{path}: negative count of unrouted nets")
+    for key in COUNTS:
+        if summary[key] < 0:
+            raise ReportError(f"{path}: negative {key}")
+    if not 0 <= summary["clock_latency_min_ns"] <= summary["clock_latency_max_ns"]:
+        raise ReportError(f"{path}: clock latency out of order")
     return summary
 
 
@@ -95,8 +119,9 @@ def figures(work):
         count_drc_report(reports / "5_route_drc.rpt"),
     )
     antenna = metric(route, route_path, "detailedroute__antenna__violating__nets", int)
+    klayout = count_klayout_report(work / "drc" / "trim_sar.lyrdb", "trim_sar")
     corners = {corner: read_summary(timing / f"{corner}_summary.rpt", corner) for corner in CORNERS}
-    unrouted = max(summary["unrouted_nets"] for summary in corners.values())
+    worst = {key: max(summary[key] for summary in corners.values()) for key in COUNTS}
 
     # Size, without tap and filler cells
     finish_path = logs / "6_report.json"
@@ -110,17 +135,29 @@ def figures(work):
         raise ReportError(f"{finish_path}: no logic cells in the block")
 
     result = {
-        "violations": drc + antenna + unrouted,
+        "violations": drc + klayout + antenna + sum(worst.values()),
         "setup_slack_ns": min(summary["setup_slack_ns"] for summary in corners.values()),
         "hold_slack_ns": min(summary["hold_slack_ns"] for summary in corners.values()),
     }
     for corner, summary in corners.items():
         result[f"setup_slack_{corner}_ns"] = summary["setup_slack_ns"]
         result[f"hold_slack_{corner}_ns"] = summary["hold_slack_ns"]
+
+    # Port budgets count from the clock's source edge, so we also give the port paths'
+    # slack with every budget moved to the tree's latest arrival at the registers
+    latency = max(summary["clock_latency_max_ns"] for summary in corners.values())
+    result["clock_latency_max_ns"] = latency
+    result["tree_setup_slack_ns"] = min(
+        min(s["input_setup_slack_ns"] - s["clock_latency_max_ns"], s["output_setup_slack_ns"] + s["clock_latency_min_ns"])
+        for s in corners.values())
+    result["tree_hold_slack_ns"] = min(
+        min(s["input_hold_slack_ns"] + s["clock_latency_min_ns"], s["output_hold_slack_ns"] - s["clock_latency_max_ns"])
+        for s in corners.values())
     result.update({
         "drc_violations": drc,
+        "klayout_drc_violations": klayout,
         "antenna_violations": antenna,
-        "unrouted_nets": unrouted,
+        **worst,
         "cells": cells - taps,
         "cell_area_um2": area - tap_area,
         "core_area_um2": core_area,
