@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figure table of the datasheet, and each bench's run time, from the sign-off runs' reports."""
+"""Tables of the datasheet (every row, the offset before trim, the model, the trim logic) and each
+bench's run time, from the sign-off runs' reports and the figures their benches printed."""
 
 import argparse
 import fnmatch
@@ -7,14 +8,48 @@ import hashlib
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_data  # noqa: E402
 from run_data import ROOT, RunError  # noqa: E402
 
 SCRIPT = "doc/datasheet_table.py"
 RUNS = ("build/signoff/rxfe", "build/signoff/ch_core")
-BEGIN, END = "<!-- figures:begin -->", "<!-- figures:end -->"
+BLOCKS = ("figures", "offset", "model", "logic")
 SOURCES = {"model": "model", "logic": "RTL (Icarus)", "flow": "routed netlist (OpenROAD)"}
+FLOW_CORNERS = {"slow": "slow corner (ss, 1.60 V, 100 C)", "fast": "fast corner (ff, 1.95 V, -40 C)"}
+
+# Trim logic and its flow: (what, bench, figures, format)
+LOGIC_LINES = [
+    ("Failed checks of the testbench", "logic", ("failures", "cases"), "{:.0f} of {:.0f} cases"),
+    ("Unknown outputs after reset", "logic", ("unknown_outputs",), "{:.0f}"),
+    ("Wrong reset values or restarts", "logic", ("reset_failures", "resets"), "{:.0f} of {:.0f} resets"),
+    ("Routing and DRC violations (router, KLayout deck)", "flow", ("drc_violations", "klayout_drc_violations"),
+     "{:.0f} and {:.0f}"),
+    ("Antenna violations, unrouted nets", "flow", ("antenna_violations", "unrouted_nets"), "{:.0f} and {:.0f}"),
+    ("Slew, capacitance and fanout violators", "flow",
+     ("slew_violations", "capacitance_violations", "fanout_violations"), "{:.0f}, {:.0f} and {:.0f}"),
+    ("Setup slack, slow and fast", "flow", ("setup_slack_slow_ns", "setup_slack_fast_ns"), "{:.3f} ns and {:.3f} ns"),
+    ("Hold slack, slow and fast", "flow", ("hold_slack_slow_ns", "hold_slack_fast_ns"), "{:.3f} ns and {:.3f} ns"),
+    ("Port slack with the budgets moved by the tree's latency, setup and hold", "flow",
+     ("tree_setup_slack_ns", "tree_hold_slack_ns"), "{:.3f} ns and {:.3f} ns"),
+    ("Cells without taps and fillers", "flow", ("cells", "cell_area_um2", "core_area_um2"),
+     "{:.0f}, {:.0f} um^2 of cells in a {:.0f} um^2 core"),
+]
+
+# The model at each corner: (header, figure or figures, format)
+MODEL_COLUMNS = [
+    ("Zt (dBOhm)", "zt_dbohm", "{:.2f}"),
+    ("Bandwidth, model (MHz)", "model_bw_mhz", "{:.1f}"),
+    ("Bandwidth, transistors (MHz)", "spice_bw_mhz", "{:.1f}"),
+    ("Error (%)", "bw_error_pct", "{:.2f}"),
+    ("f0 (GHz)", "f0_ghz", "{:.3f}"),
+    ("Q", "q", "{:.3f}"),
+    ("Real pole (GHz)", "real_pole_ghz", "{:.2f}"),
+    ("Low cutoff (kHz)", "f_low_khz", "{:.1f}"),
+    ("Noise, fit and .noise (uA)", ("fit_irn_ua", "spice_irn_ua"), "{:.3f} / {:.3f}"),
+]
 
 
 # Worst value of a row: nearest its limit, or largest in magnitude where it has none
@@ -58,6 +93,24 @@ def pending_reason(pending, config_name, row_name):
     return None
 
 
+def place_of_timing(row, root):
+    """Where a row of a bench without corners found its worst: the flow's own corners, or none."""
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "logic":
+        return "Icarus, no analog corner"
+    if bench != "flow":
+        return None
+    if figure in ("setup_slack_ns", "hold_slack_ns"):
+        kind = figure.removesuffix("_ns")
+        folder = run_data.nominal_runs(root, "flow").get("tt")
+        if folder is None:
+            raise RunError(f"{root}: the flow bench has no run to read its corners from")
+        figures = run_data.printed_figures(folder, [f"{kind}_{corner}_ns" for corner in FLOW_CORNERS])
+        corner = min(FLOW_CORNERS, key=lambda name: figures[f"{kind}_{name}_ns"])
+        return FLOW_CORNERS[corner]
+    return "slow and fast corners"
+
+
 def source_of(row, config, root):
     bench = row["figure"].partition(".")[0]
     if bench in SOURCES:
@@ -85,6 +138,7 @@ def run_rows(root, config, report, values, pending):
             value, corner, detail = worst(found, row.get("min"), row.get("max"))
             line["worst"] = f"{value:.4g} {row.get('unit', '')}".strip()
             line["corner"] = corner if not detail.startswith("sample") else f"{corner}, {detail}"
+            line["corner"] = place_of_timing(row, root) or line["corner"]
         if row.get("samples"):
             statistic = row.get("statistic")
             line["samples"] = f"{statistic} of {row['samples']}" if statistic else f"worst of {row['samples']}"
@@ -114,6 +168,65 @@ def stale_inputs(report, root=ROOT):
         if not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != digest:
             changed.append(path)
     return changed
+
+
+# Offset before trim: mean and 3 sigma of the samples at each corner, from the dac bench's logs
+
+def offset_lines(root, config):
+    by_corner = {}
+    for corner, sample, folder in run_data.run_folders(root, "dac"):
+        if sample is not None:
+            low, high = run_data.dac_staircase(folder)
+            by_corner.setdefault(corner, []).append(0.5 * (low[7] + high[8]) * 1e3)
+    lines = []
+    for corner in [entry["name"] for entry in config["corner"]]:
+        offsets = by_corner.get(corner)
+        if not offsets:
+            continue
+        if len(offsets) < 2:
+            raise RunError(f"{root}: one dac sample at {corner} gives no sigma")
+        mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+        lines.append([corner, len(offsets), f"{mean:+.1f}", f"{mean - 3 * sigma:+.1f}", f"{mean + 3 * sigma:+.1f}",
+                      f"{min(offsets):+.1f} to {max(offsets):+.1f}"])
+    if not lines:
+        raise RunError(f"{root}: the dac bench has no mismatch samples")
+    return lines
+
+
+def offset_block(root, config):
+    return table(["Corner", "Samples", "Mean (mV)", "Mean - 3 sigma (mV)", "Mean + 3 sigma (mV)",
+                  "Samples from, to (mV)"], offset_lines(root, config)) + "\n"
+
+
+# The model at each corner
+
+def model_block(root, config):
+    runs = run_data.nominal_runs(root, "model")
+    names = [name for _, figure, _ in MODEL_COLUMNS for name in ([figure] if isinstance(figure, str) else figure)]
+    lines = []
+    for corner in [entry["name"] for entry in config["corner"]]:
+        if corner not in runs:
+            raise RunError(f"{root}: the model bench has no run at {corner}")
+        figures = run_data.printed_figures(runs[corner], names)
+        cells = [corner]
+        for _, figure, form in MODEL_COLUMNS:
+            values = [figures[figure]] if isinstance(figure, str) else [figures[name] for name in figure]
+            cells.append(form.format(*values))
+        lines.append(cells)
+    return table(["Corner"] + [header for header, _, _ in MODEL_COLUMNS], lines) + "\n"
+
+
+# The trim logic's testbench and flow
+
+def logic_block(root):
+    lines = []
+    for what, bench, names, form in LOGIC_LINES:
+        folder = run_data.nominal_runs(root, bench).get("tt")
+        if folder is None:
+            raise RunError(f"{root}: the {bench} bench has no run")
+        figures = run_data.printed_figures(folder, names)
+        lines.append([what, form.format(*(figures[name] for name in names))])
+    return table(["Figure", "Value"], lines) + "\n"
 
 
 # Run times of each bench
@@ -148,19 +261,20 @@ def table(header, lines):
     return "\n".join(out)
 
 
-def run_note(root, report):
+def run_note(root, report, commit):
     written = run_data.written(Path(root) / "report.json")
-    return f"{report['name']} (signoff {report.get('version', '?')}, {report['verdict']}, {written:%Y-%m-%d %H:%M} UTC)"
+    return (f"{report['name']} at commit {commit} (signoff {report.get('version', '?')}, {report['verdict']}, "
+            f"{written:%Y-%m-%d %H:%M} UTC)")
 
 
-def render(runs):
+def render(runs, commit):
     """runs: (root, config, report, values, pending) of each configuration."""
     lines, notes, time_blocks = [], [], []
     for root, config, report, values, pending in runs:
         for row in run_rows(root, config, report, values, pending):
             lines.append([f"`{row['name']}`", row["about"], row["limit"], row["worst"], row["corner"],
                           row["samples"], row["source"], row["status"], row["run"]])
-        notes.append(run_note(root, report))
+        notes.append(run_note(root, report, commit))
         times, methods = bench_times(root, config)
         if times:
             how = " and ".join(sorted(methods))
@@ -180,12 +294,39 @@ def render(runs):
     return "\n\n".join(text + time_blocks) + "\n"
 
 
-def replace_between(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise RunError(f"the file needs one {BEGIN} followed by one {END}")
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    return f"{head}{BEGIN}\n{block}{END}{tail}"
+def markers(name):
+    return f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
+
+
+def replace_between(text, block, name="figures"):
+    begin, end = markers(name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise RunError(f"the file needs one {begin} followed by one {end}")
+    head, _, rest = text.partition(begin)
+    _, _, tail = rest.partition(end)
+    return f"{head}{begin}\n{block}{end}{tail}"
+
+
+def render_blocks(runs, commit, wanted):
+    """The text of each wanted block; the channel's tables come from the run that has the dac bench."""
+    blocks = {"figures": render(runs, commit)}
+    others = [name for name in wanted if name != "figures"]
+    if others:
+        channel = [run for run in runs if any(bench["name"] == "dac" for bench in run[1]["bench"])]
+        if len(channel) != 1:
+            raise RunError("the offset, model and logic tables need exactly one run of the channel")
+        root, config = channel[0][0], channel[0][1]
+        makers = {"offset": lambda: offset_block(root, config), "model": lambda: model_block(root, config),
+                  "logic": lambda: logic_block(root)}
+        for name in others:
+            blocks[name] = makers[name]()
+    return blocks
+
+
+def replace_blocks(text, blocks):
+    for name, block in blocks.items():
+        text = replace_between(text, block, name)
+    return text
 
 
 def load(run):
@@ -205,20 +346,25 @@ def main():
     parser.add_argument("runs", nargs="*", default=list(RUNS), help="run folders, one for each configuration")
     output = parser.add_mutually_exclusive_group()
     output.add_argument("--out", help="write the table to this file")
-    output.add_argument("--replace", help=f"replace the text between {BEGIN} and {END} in this markdown file")
+    output.add_argument("--replace", help="replace the text between each pair of markers <!-- NAME:begin --> and "
+                        f"<!-- NAME:end --> in this markdown file, for NAME in {', '.join(BLOCKS)}")
     arguments = parser.parse_args()
 
     try:
-        block = render([load(run) for run in arguments.runs])
+        runs = [load(run) for run in arguments.runs]
         if arguments.replace:
             path = Path(arguments.replace)
             if not path.is_file():
                 raise RunError(f"{path}: no such file")
-            path.write_text(replace_between(path.read_text(), block))
-        elif arguments.out:
-            Path(arguments.out).write_text(block)
+            text = path.read_text()
+            wanted = [name for name in BLOCKS if markers(name)[0] in text]
+            path.write_text(replace_blocks(text, render_blocks(runs, run_data.commit(), wanted)))
         else:
-            sys.stdout.write(block)
+            block = render(runs, run_data.commit())
+            if arguments.out:
+                Path(arguments.out).write_text(block)
+            else:
+                sys.stdout.write(block)
     except RunError as error:
         print(f"{SCRIPT}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@ import csv
 import datetime
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -156,6 +157,42 @@ def fold_eye(time, voltage, unit, start, stop=None, level=0.0):
         if np.count_nonzero(inside) > 1:
             traces.append((x[inside] - 2.0 * number, v[inside]))
     return traces, float(edge_phase)
+
+
+# Figures that a bench printed as "name = number", from its run.log or command.log
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def printed_figures(folder, names):
+    folder = Path(folder)
+    logs = [folder / "run.log", folder / "command.log"]
+    log = next((path for path in logs if path.is_file()), None)
+    if log is None:
+        raise RunError(f"{folder}: no run.log or command.log")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise RunError(f"{log}: unreadable figure {line!r}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RunError(f"{log}: no {missing[0]} printed")
+    return {name: figures[name] for name in names}
+
+
+# The commit that the working tree stands at
+
+def commit(root=ROOT):
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=root,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"{root}: no git commit to name the run by ({error})") from None
+    return result.stdout.strip()
 
 
 # Configuration: its own rows and corners and those of the files it includes

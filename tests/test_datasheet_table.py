@@ -170,3 +170,74 @@ def test_replace_without_one_pair_of_markers_fails(text):
 
 def test_table_escapes_bars():
     assert datasheet_table.table(["a"], [["x | y"]]).splitlines()[-1] == "| x \\| y |"
+
+
+# Where a row without corners found its worst
+
+def test_flow_slack_names_its_corner(run):
+    rows = rows_of(run)
+    assert rows["flow_setup_slack"]["corner"] == "slow corner (ss, 1.60 V, 100 C)"
+
+
+def test_flow_slack_corner_follows_the_worse(run):
+    log = run / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("setup_slack_fast_ns = 1.2000", "setup_slack_fast_ns = -0.9000"))
+    assert rows_of(run)["flow_setup_slack"]["corner"] == "fast corner (ff, 1.95 V, -40 C)"
+
+
+def test_flow_slack_without_its_corners_fails(run):
+    log = run / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("setup_slack_slow_ns = -0.2500\n", ""))
+    with pytest.raises(RunError, match="setup_slack_slow_ns"):
+        rows_of(run)
+
+
+# Offset, logic and the commit
+
+def channel_run(run):
+    config = run_data.read_config(CONFIG)
+    report = run_data.read_report(run / "report.json")
+    return run, config, report, run_data.read_values(run / "spec" / "values.csv"), []
+
+
+def test_offset_before_trim_from_the_samples(run):
+    config = run_data.read_config(CONFIG)
+    # samples at +1.25, +5.25 and -4.75 mV
+    assert datasheet_table.offset_lines(run, config) == [["tt", 3, "+0.6", "-14.5", "+15.7", "-4.8 to +5.2"]]
+
+
+def test_offset_of_one_sample_fails(run):
+    for sample in (2, 3):
+        shutil.rmtree(run / "spec" / "dac" / f"tt_sample_{sample}")
+    with pytest.raises(RunError, match="no sigma"):
+        datasheet_table.offset_lines(run, run_data.read_config(CONFIG))
+
+
+def test_logic_table_reads_both_benches(run):
+    text = datasheet_table.logic_block(run)
+    assert "| Failed checks of the testbench | 0 of 749 cases |" in text
+    assert "| Setup slack, slow and fast | -0.250 ns and 1.200 ns |" in text
+    assert "| Routing and DRC violations (router, KLayout deck) | 1 and 1 |" in text
+
+
+def test_logic_table_without_a_figure_fails(run):
+    log = run / "spec" / "logic" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("resets = 401\n", "resets = many\n"))
+    with pytest.raises(RunError, match="resets"):
+        datasheet_table.logic_block(run)
+
+
+def test_blocks_are_replaced_by_name(run, monkeypatch):
+    # the excerpt keeps no logs of its analog runs to time
+    monkeypatch.setattr(datasheet_table, "bench_times", lambda root, config: ([], set()))
+    text = ("<!-- figures:begin -->\nstale\n<!-- figures:end -->\n\n"
+            "<!-- logic:begin -->\nstale\n<!-- logic:end -->\n")
+    blocks = datasheet_table.render_blocks([channel_run(run)], "abc1234567", ["figures", "logic"])
+    new = datasheet_table.replace_blocks(text, blocks)
+    assert "stale" not in new
+    assert "at commit abc1234567" in new
+    assert "0 of 749 cases" in new
+
+
+def test_run_is_named_by_its_commit():
+    assert len(run_data.commit()) == 10

@@ -36,10 +36,10 @@ def test_folder_without_values_is_no_run(tmp_path):
 
 
 def test_run_folders_split_corner_and_sample(run):
-    for name in ("ss_hot_rlow_sample_12", "ss_hot_rlow", "tt_sample_2"):
+    for name in ("ss_hot_rlow_sample_12", "ss_hot_rlow", "tt_sample_10"):
         (run / "spec" / "dac" / name).mkdir()
     runs = [(corner, sample) for corner, sample, _ in run_data.run_folders(run, "dac")]
-    assert runs == [("ss_hot_rlow", None), ("ss_hot_rlow", 12), ("tt", 1), ("tt", 2)]
+    assert runs == [("ss_hot_rlow", None), ("ss_hot_rlow", 12), ("tt", 1), ("tt", 2), ("tt", 3), ("tt", 10)]
     assert list(run_data.nominal_runs(run, "dac")) == ["ss_hot_rlow"]
 
 
