@@ -12,13 +12,71 @@ import measure  # noqa: E402
 
 REFERENCE_HZ = 1e6
 MID_BAND_HZ = 1e7
+# the model's step, 1/32 UI, as in rxfe_model.sv
+STEP_S = 1 / (622.08e6 * 32)
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file by name; the header must be the sweep and exactly these names."""
+    header, data = measure.read_wrdata(path)
+    if header[1:] != list(names):
+        raise measure.MeasureError(f"{path}: expected columns {header[0]} {' '.join(names)}, got {' '.join(header)}")
+    return data[:, 0], [data[:, index] for index in range(1, len(header))]
 
 
 def read_response(path):
-    names, data = measure.read_wrdata(path)
-    if len(names) != 3 or names[0] != "frequency":
-        raise measure.MeasureError(f"{path}: expected frequency, real and imaginary parts, got {names}")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, (real, imaginary) = read_columns(path, ("zt_re", "zt_im"))
+    return frequency, real + 1j * imaginary
+
+
+def read_printed(path, names):
+    """Numbers that a deck prints as 'name = value', each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 2 or fields[0] not in names or fields[1] != "=":
+            continue
+        if fields[0] in found:
+            raise measure.MeasureError(f"{path}: {fields[0]} printed twice")
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            found[fields[0]] = float(fields[2])
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}") from None
+        if not math.isfinite(found[fields[0]]):
+            raise measure.MeasureError(f"{path}: {fields[0]} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}; a measurement of the deck failed")
+    return found
+
+
+def read_tagged(path, tag):
+    """Lines 'tag x y' that a deck echoes, as (x, y) sorted by x."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such log")
+    points = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            points.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable line {line!r}") from None
+    if len(points) < 3:
+        raise measure.MeasureError(f"{path}: {len(points)} {tag} lines, needs three or more")
+    points = np.array(sorted(points))
+    if not np.all(np.isfinite(points)):
+        raise measure.MeasureError(f"{path}: a {tag} is not finite")
+    return points[:, 0], points[:, 1]
 
 
 def level_at(frequency, value, at):
@@ -124,23 +182,61 @@ def fit_poles(frequency, response):
     return {"zt_ohm": zt_ohm, "f0_hz": f0_hz, "q": q, "fp_hz": fp_hz}
 
 
-def fit_noise(frequency, density, low_hz=1e6, high_hz=5e8):
-    """White density and slope of a density whose square is white^2 + (slope f)^2.
+def model_noise_shapes(frequency, parameters, step_s=STEP_S):
+    """Output densities squared of the model's two noise parts, per unit of each.
 
-    Least squares on the squared density with each point weighed by its own level, so the
-    fit holds in relative terms across the band.
+    They follow the model as it runs: each section is a bilinear transform prewarped at
+    its own pole, and the rising part is a first difference of white noise, so both
+    fall below their continuous forms near the step's Nyquist frequency.
     """
-    keep = (frequency >= low_hz) & (frequency <= high_hz)
-    if np.count_nonzero(keep) < 4:
-        raise measure.MeasureError("too few noise points to fit")
-    # frequency in GHz and density in pA/sqrt(Hz), so the two columns are of one size
-    f, density = frequency[keep] / 1e9, density[keep] * 1e12
+    f = np.asarray(frequency, float)
+    warp = np.tan(np.pi * f * step_s)
+    w0, wp = 2 * np.pi * parameters["f0_hz"], 2 * np.pi * parameters["fp_hz"]
+    s_pair = 1j * w0 / math.tan(w0 * step_s / 2) * warp
+    s_pole = 1j * wp / math.tan(wp * step_s / 2) * warp
+    pair = w0 * w0 / (s_pair * s_pair + s_pair * w0 / parameters["q"] + w0 * w0)
+    gain = np.abs(parameters["zt_ohm"] * pair * wp / (s_pole + wp)) ** 2
+    return gain, gain * (f * np.sinc(f * step_s)) ** 2
+
+
+def fit_noise(frequency, output_density, parameters, step_s=STEP_S, low_hz=1e6, split_hz=1e8):
+    """White density and slope of the model's input noise, from the output noise of .noise.
+
+    The input-referred density of the transistors rises far faster above the bandwidth
+    than white^2 + (slope f)^2 can, because the later stages add noise of their own, so
+    the fit is made at the output. The white part matches the output noise power from
+    low_hz to split_hz, and the two parts together, up to the model's Nyquist frequency,
+    match it over the whole sweep.
+    """
+    f, density = np.asarray(frequency, float), np.asarray(output_density, float)
     if np.any(~np.isfinite(density)) or np.any(density <= 0):
-        raise measure.MeasureError("noise density is not positive")
-    power = density ** 2
-    basis = np.stack([np.ones_like(f), f * f], axis=1) / power[:, None]
-    (white_power, slope_power), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
-    return math.sqrt(max(white_power, 0.0)) * 1e-12, math.sqrt(max(slope_power, 0.0)) * 1e-21
+        raise measure.MeasureError("output noise density is not positive")
+    band = (f >= low_hz) & (f <= split_hz)
+    if np.count_nonzero(band) < 4 or f[-1] < 4 * split_hz:
+        raise measure.MeasureError("the noise sweep does not cover the band to fit")
+    modelled = f <= 0.5 / step_s
+    white_shape, slope_shape = model_noise_shapes(f, parameters, step_s)
+
+    def power(values, keep):
+        return float(np.trapezoid(values[keep], f[keep]))
+
+    # powers in nV^2, the white part in pA/sqrt(Hz) and the slope in pA/sqrt(Hz) per GHz,
+    # so the two columns are of one size
+    shapes = [white_shape * 1e18 * 1e-24, slope_shape * 1e18 * 1e-42]
+    matrix = [[power(shape, band) for shape in shapes], [power(shape, modelled) for shape in shapes]]
+    target = [power(density ** 2 * 1e18, band), power(density ** 2 * 1e18, np.ones_like(f, bool))]
+    white_power, slope_power = np.linalg.solve(matrix, target)
+    if white_power <= 0 or slope_power < 0:
+        raise measure.MeasureError("the output noise has no fit with a white part and a rising part")
+    return math.sqrt(white_power) * 1e-12, math.sqrt(slope_power) * 1e-21
+
+
+def model_noise_total(frequency, parameters, white, slope, step_s=STEP_S):
+    """Output rms of the model's noise up to its Nyquist frequency."""
+    f = np.asarray(frequency, float)
+    keep = f <= 0.5 / step_s
+    white_shape, slope_shape = model_noise_shapes(f, parameters, step_s)
+    return float(np.sqrt(np.trapezoid((white ** 2 * white_shape + slope ** 2 * slope_shape)[keep], f[keep])))
 
 
 def noise_total(frequency, density, low_hz=1e3, high_hz=5e8):
@@ -149,10 +245,29 @@ def noise_total(frequency, density, low_hz=1e3, high_hz=5e8):
 
 
 def read_noise(path):
-    names, data = measure.read_wrdata(path)
-    if len(names) != 2 or names[0] != "frequency":
-        raise measure.MeasureError(f"{path}: expected frequency and the input noise density, got {names}")
-    return data[:, 0], data[:, 1]
+    """Input and output noise densities of the noise deck."""
+    frequency, (input_density, output_density) = read_columns(path, ("inoise_spectrum", "onoise_spectrum"))
+    return frequency, input_density, output_density
+
+
+def sink_range(current, output, zt_ohm, dark_output, level=0.02):
+    """Largest sink of the average loop, from outputs at steady photocurrents, loop closed.
+
+    While the loop holds, the output stays near zero, and once the sink is at its limit
+    the output rises with the light. The model's output there is zt (iph - sink_max) plus
+    the dark output, so its crossing of level is put where the transistors' is.
+    """
+    current, output = np.asarray(current, float), np.asarray(output, float)
+    if len(current) < 3 or not np.all(np.diff(current) > 0):
+        raise measure.MeasureError("the sink sweep needs rising photocurrents")
+    if output[0] >= level:
+        raise measure.MeasureError("the output is above the sink's level with no light")
+    rising = np.nonzero((output[:-1] < level) & (output[1:] >= level))[0]
+    if len(rising) == 0:
+        raise measure.MeasureError(f"the loop holds the output below {level * 1e3:g} mV over the whole sweep")
+    k = rising[-1]
+    crossing = current[k] + (level - output[k]) / (output[k + 1] - output[k]) * (current[k + 1] - current[k])
+    return float(crossing - (level - dark_output) / zt_ohm)
 
 
 def dac_table(output_half0, output_half1):
@@ -169,13 +284,59 @@ def write_parameters(path, parameters, dac):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# Model runs in Icarus: a "step AMPLITUDE START" block, then "tone FREQUENCY" blocks, of "time value" lines
+def read_parameters(path):
+    """A parameter file as rxfe_model.sv reads it, dac_v keyed by (half, code); '#' lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no parameter file")
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "dac_v" and len(fields) == 4:
+                key, value = ("dac_v", int(fields[1]), int(fields[2])), float(fields[3])
+            elif fields[0] != "dac_v" and len(fields) == 2:
+                key, value = fields[0], float(fields[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
+        if key in parameters or not math.isfinite(value):
+            raise measure.MeasureError(f"{path}:{number}: {line!r} repeats a parameter or is not finite")
+        parameters[key] = value
+    if not parameters:
+        raise measure.MeasureError(f"{path}: no parameters")
+    return parameters
+
+
+def parameter_differences(committed, fresh, relative=1e-3, volts=1e-5):
+    """Parameters that differ between two fits, beyond a share of their size or, for the
+    output offsets and DAC steps, beyond a few microvolts."""
+    differences = []
+    for key in sorted(set(committed) | set(fresh), key=str):
+        name = " ".join(map(str, key)) if isinstance(key, tuple) else key
+        if key not in committed or key not in fresh:
+            differences.append(f"{name} only in the {'fresh' if key in fresh else 'committed'} fit")
+            continue
+        floor = volts if name.startswith("dac_v") or name.endswith("_v") else 0.0
+        if abs(committed[key] - fresh[key]) > relative * max(abs(committed[key]), abs(fresh[key])) + floor:
+            differences.append(f"{name} is {committed[key]:.6g} committed and {fresh[key]:.6g} fresh")
+    return differences
+
+
+# Model runs in Icarus: a "step AMPLITUDE START" block, then "tone FREQUENCY" blocks, of "time value"
+# lines, and one "noise RMS SAMPLES" line
+
+NOISE_SAMPLES_MIN = 10000
+
 
 def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no record of the model run")
-    blocks, current = [], None
+    blocks, noise, current = [], [], None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -187,6 +348,9 @@ def read_record(path):
             elif fields[0] == "tone" and len(fields) == 2:
                 current = ("tone", float(fields[1]), [])
                 blocks.append(current)
+            elif fields[0] == "noise" and len(fields) == 3:
+                noise.append((float(fields[1]), int(fields[2])))
+                current = None
             elif current is not None and len(fields) == 2:
                 current[2].append((float(fields[0]), float(fields[1])))
             else:
@@ -197,8 +361,13 @@ def read_record(path):
     tones = {b[1]: np.array(b[2]) for b in blocks if b[0] == "tone"}
     if len(steps) != 1 or len(tones) < 3 or any(len(b[2]) < 8 for b in blocks):
         raise measure.MeasureError(f"{path}: needs one step and three tones, each with eight points")
+    if len(noise) != 1:
+        raise measure.MeasureError(f"{path}: needs one noise line, has {len(noise)}")
+    noise_v, samples = noise[0]
+    if samples < NOISE_SAMPLES_MIN or not math.isfinite(noise_v) or noise_v <= 0:
+        raise measure.MeasureError(f"{path}: noise of {noise_v:g} V over {samples} samples")
     amplitude, start = steps[0][1]
-    return (amplitude, start, np.array(steps[0][2])), tones
+    return (amplitude, start, np.array(steps[0][2])), tones, noise_v
 
 
 def step_figures(amplitude, points, start_s):

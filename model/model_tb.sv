@@ -1,4 +1,5 @@
-// Model bench in Icarus: a photocurrent step, then a tone at each frequency of +tones=FILE.
+// Model bench in Icarus: a photocurrent step and a tone at each frequency of +tones=FILE with
+// the model's noise off, then its output noise with no signal over +noise_steps=N steps.
 // The loop is held, as in the transistors' AC run in the dark. Run it with +rxfe_noise=0.
 
 `timescale 1ps / 1fs
@@ -24,13 +25,15 @@ module model_tb;
       .cmp(cmp)
   );
 
-  integer tones_file, out_file, count;
+  integer tones_file, out_file, count, noise_steps;
   string tones_path, out_path;
   real frequency, period_ps, settle_ps, window_ps, t0;
+  real sum, sum_squares, mean;
 
   initial begin
     if (!$value$plusargs("tones=%s", tones_path)) $fatal(1, "model_tb: no +tones=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_tb: no +out=FILE");
+    if (!$value$plusargs("noise_steps=%d", noise_steps)) $fatal(1, "model_tb: no +noise_steps=N");
     iph = 0.0;
     out_file = $fopen(out_path, "w");
 
@@ -66,6 +69,20 @@ module model_tb;
       end
     end
     $fclose(tones_file);
+
+    // noise alone, after 20 ns for the filters to fill
+    iph = 0.0;
+    dut.noise_on = 1'b1;
+    repeat (400) #(StepPs);
+    sum = 0.0;
+    sum_squares = 0.0;
+    repeat (noise_steps) begin
+      #(StepPs);
+      sum += vout;
+      sum_squares += vout * vout;
+    end
+    mean = sum / noise_steps;
+    $fdisplay(out_file, "noise %.6e %0d", $sqrt(sum_squares / noise_steps - mean * mean), noise_steps);
     $fclose(out_file);
     $finish;
   end

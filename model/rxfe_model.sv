@@ -3,7 +3,8 @@
 // complex pole pair and one real pole, discretised by the bilinear transform at a fixed
 // step of 1/32 UI. The offset, the DAC and the average loop's sink act as currents at the
 // input, as they do in the circuit. Input noise is white plus a part rising with frequency,
-// fitted to .noise, so it is an estimate: ngspice's devices are silent in transient.
+// fitted so that the output noise matches .noise up to the step's Nyquist frequency. It is
+// an estimate, because ngspice's devices are silent in transient.
 // Every parameter is read from a file named by +rxfe_params=FILE, written by the model
 // bench from block simulations at one corner. +rxfe_seed=N seeds the noise and
 // +rxfe_noise=0 turns it off. A testbench may set offset_v, latch_offset_v, noise_on and

@@ -52,6 +52,34 @@ def test_a_missing_or_garbled_figure_fails(tmp_path, change):
         logic.read_figures(tmp_path / "logic_tb.log", logic.SEARCH_FIGURES)
 
 
+def test_fail_lines_agree_with_the_count(tmp_path):
+    (tmp_path / "logic_tb.log").write_text(SEARCH_LOG)
+    figures, failed = logic.read_log(tmp_path / "logic_tb.log", logic.SEARCH_FIGURES)
+    assert figures["failures"] == 2
+    assert failed == [SEARCH_LOG.splitlines()[0]]
+
+
+@pytest.mark.parametrize(
+    "log, names",
+    [
+        (SEARCH_LOG.replace("failures = 2", "failures = 0"), logic.SEARCH_FIGURES),
+        ("FAIL at 1.000 ns: done 1 at rising edge 3 after release\n"
+         + "".join(f"{name} = 0\n" for name in logic.RESET_FIGURES), logic.RESET_FIGURES),
+    ],
+)
+def test_fail_lines_with_no_failure_counted_fail(tmp_path, log, names):
+    (tmp_path / "bench.log").write_text(log)
+    with pytest.raises(measure.MeasureError):
+        logic.read_log(tmp_path / "bench.log", names)
+
+
+def test_a_clean_log_has_no_fail_lines(tmp_path):
+    clean = SEARCH_LOG.replace("failures = 2", "failures = 0").split("\n", 1)[1]
+    (tmp_path / "logic_tb.log").write_text(clean)
+    figures, failed = logic.read_log(tmp_path / "logic_tb.log", logic.SEARCH_FIGURES)
+    assert figures["failures"] == 0 and failed == []
+
+
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         logic.read_figures(tmp_path / "reset_tb.log", logic.RESET_FIGURES)

@@ -33,5 +33,16 @@ ac dec 40 1e5 2e10
 let zt_re = real(v(outp) - v(outn))
 let zt_im = imag(v(outp) - v(outn))
 wrdata model_ac_dark.txt zt_re zt_im
+
+* the model's reference figures, measured by ngspice apart from the fit
+let zt_db = db(v(outp) - v(outn))
+meas ac zt_ref_db find zt_db at=1e6
+let level = zt_ref_db - 3
+meas ac bw_hz when zt_db=$&level fall=1 from=1e6
+meas ac zt_max_db max zt_db from=1e6
+let peaking_db = zt_max_db - zt_ref_db
+echo "spice_zt_dbohm = $&zt_ref_db"
+echo "spice_bw_hz = $&bw_hz"
+echo "spice_peaking_db = $&peaking_db"
 .endc
 .end

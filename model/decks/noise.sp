@@ -1,4 +1,4 @@
-Model bench: input-referred noise density of the receive front end at 10 uA of light
+Model bench: output and input-referred noise of the receive front end at 10 uA of light
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
@@ -16,11 +16,11 @@ xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0 bench_channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(outp,outn) iph dec 40 1e3 500e6
+* to 10 GHz, about the model's Nyquist frequency of 9.95 GHz
+noise v(outp,outn) iph dec 40 1e3 10e9
 setplot noise1
-wrdata model_noise.txt inoise_spectrum
+wrdata model_noise.txt inoise_spectrum onoise_spectrum
 setplot noise2
-let irn_ua = inoise_total * 1e6
-echo "spice_irn_ua = $&irn_ua"
+echo "spice_onoise_v = $&onoise_total"
 .endc
 .end

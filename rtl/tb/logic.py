@@ -13,6 +13,8 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 SEARCH_FIGURES = ("failures", "cases", "cycles", "clamped", "off_nearest", "noise_off_search")
 RESET_FIGURES = ("unknown_outputs", "reset_failures", "resets", "resets_mid_search", "resets_at_done",
                  "resets_at_edge")
+# figures that every FAIL line of a testbench adds to
+FAILURE_FIGURES = ("failures", "reset_failures")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 SHOWN_FAILURES = 20
 
@@ -46,13 +48,23 @@ def failed_checks(path):
     return [line for line in Path(path).read_text().splitlines() if line.startswith("FAIL")]
 
 
+def read_log(path, names):
+    """Figures of a testbench's log and its FAIL lines, which must agree."""
+    figures = read_figures(path, names)
+    failed = failed_checks(path)
+    if failed and sum(figures[name] for name in names if name in FAILURE_FIGURES) == 0:
+        raise measure.MeasureError(f"{path}: {len(failed)} FAIL lines, but the testbench counted no failure")
+    return figures, failed
+
+
 def bench(folder, name, sources, plusargs, names):
     sources = [str(ROOT / source) for source in sources]
     measure.run_logged(["iverilog", "-g2012", "-o", f"{name}.vvp", *sources], folder, f"{name}_iverilog.log")
     log = measure.run_logged(["vvp", "-n", f"{name}.vvp", *plusargs], folder, f"{name}.log")
     for line in failed_checks(log)[:SHOWN_FAILURES]:
         print(line, file=sys.stderr)
-    return read_figures(log, names)
+    figures, _ = read_log(log, names)
+    return figures
 
 
 def main():

@@ -7,6 +7,8 @@ module logic_tb;
   localparam real ClockPs = 12860.0;
   localparam int WaitCycles = 96;
   localparam int SearchCycles = 110;
+  localparam int SettleCycles = 2;
+  localparam int HalfCycles = SearchCycles - SettleCycles;
   localparam int HoldCycles = 8;
   localparam int Bits = 4;
   localparam real Mv = 1.0e-3;
@@ -76,6 +78,27 @@ module logic_tb;
     strobes++;
   end
 
+  // Checks at every rising edge after release. blank is the inverse of done, half is high
+  // until the edge of the last decision, two cycles before done, and a strobe rises only
+  // on a code that has stood since the edge before.
+  integer blank_edges, half_edges, code_edges;
+  integer first_blank_edge, first_half_edge, first_code_edge;
+
+  task automatic check_edge(input integer cycle, input logic [3:0] code_before, input logic strobe_before);
+    if (blank !== ~done) begin
+      if (blank_edges == 0) first_blank_edge = cycle;
+      blank_edges++;
+    end
+    if (half !== (cycle < HalfCycles)) begin
+      if (half_edges == 0) first_half_edge = cycle;
+      half_edges++;
+    end
+    if (strobe === 1'b1 && strobe_before === 1'b0 && code !== code_before) begin
+      if (code_edges == 0) first_code_edge = cycle;
+      code_edges++;
+    end
+  endtask
+
   // reference answers from the model's own DAC table
   function automatic real output_at(input real offset, input int half_state, input int trial);
     return offset + channel.dac_v[half_state][trial];
@@ -117,7 +140,8 @@ module logic_tb;
 
   task automatic run_case(input real offset, input real latch_offset, input bit noisy, input integer seed);
     integer cycles, strobe_cycles, wait_errors, hold_errors, expected, nearest, distance;
-    logic [3:0] final_code;
+    logic [3:0] final_code, code_before;
+    logic strobe_before;
 
     cases++;
     case_offset = offset;
@@ -140,10 +164,18 @@ module logic_tb;
     cycles = 0;
     strobe_cycles = 0;
     wait_errors = 0;
+    blank_edges = 0;
+    half_edges = 0;
+    code_edges = 0;
+    code_before = code;
+    strobe_before = strobe;
     while (done !== 1'b1 && cycles < SearchCycles + 20) begin
       @(posedge clk);
       #1;
       cycles++;
+      check_edge(cycles, code_before, strobe_before);
+      code_before = code;
+      strobe_before = strobe;
       if (strobe === 1'b1) strobe_cycles++;
       if (cycles <= WaitCycles && (code !== 4'd8 || half !== 1'b1 || blank !== 1'b1 || strobe !== 1'b0))
         wait_errors++;
@@ -190,10 +222,23 @@ module logic_tb;
     repeat (HoldCycles) begin
       @(posedge clk);
       #1;
+      cycles++;
+      check_edge(cycles, code_before, strobe_before);
+      code_before = code;
+      strobe_before = strobe;
       if (code !== final_code || done !== 1'b1 || blank !== 1'b0 || half !== 1'b0 || strobe !== 1'b0)
         hold_errors++;
     end
     if (hold_errors > 0 || strobes != Bits) fail($sformatf("outputs moved in %0d cycles after done", hold_errors));
+
+    // edge by edge
+    if (blank_edges > 0)
+      fail($sformatf("blank not the inverse of done at %0d edges, first at edge %0d", blank_edges, first_blank_edge));
+    if (half_edges > 0)
+      fail($sformatf("half not high before edge %0d and low from it at %0d edges, first at edge %0d", HalfCycles,
+                     half_edges, first_half_edge));
+    if (code_edges > 0)
+      fail($sformatf("code changed in the cycle before %0d strobes, first at edge %0d", code_edges, first_code_edge));
   endtask
 
   localparam int LatchCount = 5;

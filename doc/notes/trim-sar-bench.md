@@ -17,6 +17,9 @@ Every case starts with a reset, during which the testbench sets the model's outp
 | Strobes | exactly 4 strobes, each one cycle long, the n-th with bit 3 − n set and the bits below it clear, `half` and `blank` high |
 | At done | `blank` and `half` low |
 | After done | code, `done`, `blank` and `half` held, no further strobe |
+| Every edge | `blank` the inverse of `done` |
+| Every edge | `half` high up to the 107th edge and low from the 108th, where the last bit is decided |
+| Every strobe | the code unchanged since the edge before the one on which `strobe` rises |
 
 The search keeps the upper of two adjacent codes when that code's output with `half` on is above the latch offset. The nearest-zero rule keeps it when the midpoint of the two outputs with `half` off is above zero. So the two disagree only when that midpoint lies between zero and the latch offset plus the half cell's shortfall from half a step, and a case one code off is accepted only there. At tt the half cell gives 2.41 to 2.43 mV against half-steps of 2.51 to 2.53 mV, so even with no latch offset a 0.1 mV window below each midpoint ends one code low.
 
@@ -29,6 +32,10 @@ The cases are the following:
 
 The model's noise is off in the first 725 cases, which must match exactly.
 
+The edges follow from `trim_sar`. With the wait of 96 cycles, the trial, strobe and decide states of bit 3 take the 97th to 99th rising edges after release, and bit 0 is decided on the 108th. That edge also drops `half`, and `done` rises with `blank` falling two settling edges later, on the 110th. Each edge is sampled 1 ps after it, from release to 8 edges past `done`, and the code is compared with its value one edge earlier wherever `strobe` has just risen. A case counts one failure for each kind of check it misses, however many edges miss it.
+
+The per-edge checks were added after two slips were found to pass the bench, because it looked at `blank` and `half` only at `done` and after it. With `blank` falling one cycle before `done`, or `half` falling one cycle late, every final code, cycle count and held output was as before. Both are now planted faults of the `logic` bench, `tests/faults/blank_early.patch` and `tests/faults/half_late.patch`. Each was applied with `patch -p1` to a copy of the files the bench reads and run there by `rtl/tb/logic.py`, and each gave `failures = 749`, one for every case, against 0 on the unpatched copy. A third trial, not kept as a fault, set the trial bit on the strobe's own edge and gave 1639 failures, from the code check and from the decisions it spoils.
+
 ## Reset test
 
 `rtl/tb/reset_tb.sv` runs `trim_sar` with `cmp` drawn afresh at each strobe. Icarus starts every register at X, and the clock runs for three edges before the first reset, so a register that the reset misses stays unknown. `rst_n` is then asserted 401 times at moments drawn from a fixed seed. These include the edge on which `done` rises (67 times), mid-search after the 96 wait cycles (139 times), during the wait, after `done`, and between edges as well as on a rising edge (166 times). Each reset is held for up to 3 cycles, sometimes for less than one with no edge inside it. Release is kept at least 1 ns clear of a rising edge, as the flops' recovery and removal times require.
@@ -39,7 +46,7 @@ The restart check is needed because a missing reset is not always an unknown out
 
 ## Results
 
-The figures come from `signoff sim signoff/rxfe.toml logic` (tt, the only corner of these rows). The run took 101 s, nearly all of it in the search around the model. The reset test takes under a second.
+The figures come from `signoff sim signoff/rxfe.toml logic` (tt, the only corner of these rows), RTL in Icarus. The run took 76 s, nearly all of it in the search around the model. The reset test takes under a second. The project's row `logic_cases` holds `cases` at 749 or more, so a bench that silently checks fewer cases fails.
 
 | Figure | Value |
 |---|---|
@@ -48,8 +55,10 @@ The figures come from `signoff sim signoff/rxfe.toml logic` (tt, the only corner
 | `cycles` | 110 |
 | `clamped` (checks at code 0 or 15) | 231 |
 | `off_nearest` (noise off, one code from nearest zero, all explained) | 209 |
-| `noise_off_search` (noise on, one code from the ideal search) | 6 of 24 |
+| `noise_off_search` (noise on, one code from the ideal search) | 7 of 24 |
 | `unknown_outputs` | 0 |
 | `reset_failures` | 0 |
+
+`rtl/tb/logic.py` also refuses a log with FAIL lines whose failure count is zero, so a check that prints a miss without counting it cannot pass. The model's noise was refitted to the output noise up to 10 GHz (design note on fitting the model), which raised its output rms at tt from about 1.0 to 1.53 mV, and one more noisy case than before now ends one code from the ideal search.
 
 No check failed on `trim_sar` as it stands. The planted fault `tests/faults/search_keeps_bit.patch` writes the trial bit only when `cmp` is 1, so every search ends at code 15. Applied to a copy of the project it gave `failures = 1326` over the same 749 cases, and it left the reset test clean, as expected of a fault in the decision alone.
