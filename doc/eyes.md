@@ -11,17 +11,17 @@ spread of the zero crossings and includes the model's noise.
 
 | Corner | Pattern | Bits judged | Bit errors | Jitter p-p (UI) | Eye height (mV) |
 |---|---|---|---|---|---|
-| tt | PRBS7 | 32768 | 0 | 0.049 | 87.8 |
-| tt | PRBS15 | 32768 | 0 | 0.067 | 80.6 |
-| ss_cold | PRBS7 | 32768 | 0 | 0.049 | 92.0 |
-| ss_cold | PRBS15 | 32768 | 0 | 0.069 | 83.8 |
-| ss_hot | PRBS7 | 32768 | 0 | 0.054 | 99.7 |
-| ss_hot | PRBS15 | 32768 | 0 | 0.076 | 93.3 |
-| ff_cold | PRBS7 | 32768 | 0 | 0.045 | 75.3 |
-| ff_cold | PRBS15 | 32768 | 0 | 0.059 | 67.1 |
-| ff_hot | PRBS7 | 32768 | 0 | 0.050 | 74.8 |
-| ff_hot | PRBS15 | 32768 | 0 | 0.067 | 68.8 |
-| ss_hot_rlow | PRBS7 | 32768 | 0 | 0.052 | 59.4 |
-| ss_hot_rlow | PRBS15 | 32768 | 0 | 0.067 | 55.4 |
+| tt | PRBS7 | 32768 | 0 | 0.057 | 83.5 |
+| tt | PRBS15 | 32768 | 0 | 0.070 | 79.6 |
+| ss_cold | PRBS7 | 32768 | 0 | 0.056 | 88.7 |
+| ss_cold | PRBS15 | 32768 | 0 | 0.073 | 83.1 |
+| ss_hot | PRBS7 | 32768 | 0 | 0.060 | 96.5 |
+| ss_hot | PRBS15 | 32768 | 0 | 0.081 | 91.6 |
+| ff_cold | PRBS7 | 32768 | 0 | 0.053 | 71.2 |
+| ff_cold | PRBS15 | 32768 | 0 | 0.063 | 65.9 |
+| ff_hot | PRBS7 | 32768 | 0 | 0.059 | 70.0 |
+| ff_hot | PRBS15 | 32768 | 0 | 0.073 | 66.0 |
+| ss_hot_rlow | PRBS7 | 32768 | 0 | 0.062 | 54.9 |
+| ss_hot_rlow | PRBS15 | 32768 | 0 | 0.075 | 53.2 |
 
-Every eye is open with no bit error. The run took 69 s of wall time.
+Every eye is open with no bit error. The run took 159 s of wall time.
