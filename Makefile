@@ -112,7 +112,7 @@ signoff: all
 signoff-core: all
 	signoff run signoff/ch_core.toml
 
-check: all cases test signoff
+check: all cases test signoff model-params-check
 
 clean:
 	rm -rf build

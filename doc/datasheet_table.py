@@ -38,17 +38,18 @@ LOGIC_LINES = [
      "{:.0f}, {:.0f} um^2 of cells in a {:.0f} um^2 core"),
 ]
 
-# The model at each corner: (header, figure or figures, format)
+# The model at each corner: (header, figure or figures, scale, format)
 MODEL_COLUMNS = [
-    ("Zt (dBOhm)", "zt_dbohm", "{:.2f}"),
-    ("Bandwidth, model (MHz)", "model_bw_mhz", "{:.1f}"),
-    ("Bandwidth, transistors (MHz)", "spice_bw_mhz", "{:.1f}"),
-    ("Error (%)", "bw_error_pct", "{:.2f}"),
-    ("f0 (GHz)", "f0_ghz", "{:.3f}"),
-    ("Q", "q", "{:.3f}"),
-    ("Real pole (GHz)", "real_pole_ghz", "{:.2f}"),
-    ("Low cutoff (kHz)", "f_low_khz", "{:.1f}"),
-    ("Noise, fit and .noise (uA)", ("fit_irn_ua", "spice_irn_ua"), "{:.3f} / {:.3f}"),
+    ("Zt, model and transistors (dBOhm)", ("zt_dbohm", "spice_zt_dbohm"), 1, "{:.2f} / {:.2f}"),
+    ("Bandwidth, model and transistors (MHz)", ("bw_mhz", "spice_bw_mhz"), 1, "{:.1f} / {:.1f}"),
+    ("Bandwidth error (%)", "bw_error_pct", 1, "{:.2f}"),
+    ("f0 (GHz)", "fit_f0_hz", 1e-9, "{:.3f}"),
+    ("Q", "fit_q", 1, "{:.3f}"),
+    ("Real pole (GHz)", "fit_fp_hz", 1e-9, "{:.2f}"),
+    ("Low cutoff (kHz)", "fit_f_low_hz", 1e-3, "{:.1f}"),
+    ("Output noise to 10 GHz, model and transistors (mV)", ("noise_mv", "spice_noise_mv"), 1, "{:.3f} / {:.3f}"),
+    ("Sink range (uA)", "fit_sink_max_a", 1e6, "{:.1f}"),
+    ("Latch offset (mV)", "fit_latch_offset_v", 1e3, "{:+.3f}"),
 ]
 
 
@@ -202,18 +203,18 @@ def offset_block(root, config):
 
 def model_block(root, config):
     runs = run_data.nominal_runs(root, "model")
-    names = [name for _, figure, _ in MODEL_COLUMNS for name in ([figure] if isinstance(figure, str) else figure)]
+    names = [name for _, figure, _, _ in MODEL_COLUMNS for name in ([figure] if isinstance(figure, str) else figure)]
     lines = []
     for corner in [entry["name"] for entry in config["corner"]]:
         if corner not in runs:
             raise RunError(f"{root}: the model bench has no run at {corner}")
         figures = run_data.printed_figures(runs[corner], names)
         cells = [corner]
-        for _, figure, form in MODEL_COLUMNS:
+        for _, figure, scale, form in MODEL_COLUMNS:
             values = [figures[figure]] if isinstance(figure, str) else [figures[name] for name in figure]
-            cells.append(form.format(*values))
+            cells.append(form.format(*(value * scale for value in values)))
         lines.append(cells)
-    return table(["Corner"] + [header for header, _, _ in MODEL_COLUMNS], lines) + "\n"
+    return table(["Corner"] + [header for header, _, _, _ in MODEL_COLUMNS], lines) + "\n"
 
 
 # The trim logic's testbench and flow

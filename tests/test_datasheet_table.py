@@ -241,3 +241,16 @@ def test_blocks_are_replaced_by_name(run, monkeypatch):
 
 def test_run_is_named_by_its_commit():
     assert len(run_data.commit()) == 10
+
+
+def test_model_table_in_units(run):
+    config = run_data.read_config(CONFIG)
+    config["corner"] = [corner for corner in config["corner"] if corner["name"] == "tt"]
+    line = datasheet_table.model_block(run, config).splitlines()[-1]
+    assert line == ("| tt | 73.56 / 73.56 | 970.2 / 963.0 | 0.75 | 1.017 | 0.714 | 2.71 | 149.9 | 1.534 / 1.521 "
+                    "| 82.5 | -0.009 |")
+
+
+def test_model_table_needs_every_corner(run):
+    with pytest.raises(RunError, match="no run at ss_hot"):
+        datasheet_table.model_block(run, run_data.read_config(CONFIG))
