@@ -5,9 +5,10 @@ The plan of the receive front end was reviewed before any circuit was drawn, by
 working concrete cases through it against the specification, with calculations from
 the kit's model files and no simulation. A second review of the plan followed with
 three more cases (S1 to S3). The average-photocurrent loop added to mend S1 had a review
-of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Each
-finding below keeps its failing case, how serious it was, what was changed, and the bench
-or row that now shows it. No requirement was eased.
+of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Once
+every row was met, a review of the channel as the front end of a real link found the cases
+F1 to F14. Each finding below keeps its failing case, how serious it was, what was changed,
+and the bench, row or planted fault that now shows it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -88,8 +89,8 @@ or row that now shows it. No requirement was eased.
      - serious
      - ``dc_cancel``, a slow loop that sinks the average photocurrent from ``pd`` once
        the search is done, so the eye is centred on zero differential.
-     - ``link`` judges its bit errors, jitter and eye at zero differential, and the
-       row ``slicing_at_zero`` holds ``bit_errors_at_zero`` at 0 at every corner.
+     - ``link`` judges its bit errors, jitter and eye at zero differential, held at 0 by
+       the row ``link`` at every corner.
    * - S2
      - If ``iref`` settles after reset is released, the search runs while the DAC and
        the CMFB OTA have no current, every decision agrees, and the code ends at 0 or
@@ -231,3 +232,80 @@ or row that now shows it. No requirement was eased.
      - minor
      - Removed; the facts are in the design notes.
      - The pending list, which holds only unmet rows and parts not built.
+   * - F4
+     - A dead half-step cell left the search within one step instead of half, and every
+       row passed (code error at most 1, offset under 12 mV).
+     - serious
+     - ``dac`` prints the half cell's shift as a share of the median step.
+     - The row ``half_step`` (0.4 to 0.6 at every corner) and the planted fault
+       ``half_cell_open``, the cell's source left unconnected, which fails it.
+   * - F5
+     - ``latch_offset`` judged sigma only, so a systematic latch offset of 6 mV passed.
+     - serious
+     - A row on the mean.
+     - The row ``latch_mean_offset``, the mean of the 12 samples within 1 mV at every
+       corner.
+   * - F6
+     - ``slicing_at_zero`` read the same figure as the row ``link`` once ``link`` was
+       judged at zero differential.
+     - minor
+     - Removed.
+     - The row ``link``.
+   * - F7
+     - The model with its gain doubled passed its bench (79.6 against 73.6 dBohm), and
+       the bandwidth row compared the model with the AC data that its fit had read, so
+       a reader that dropped the imaginary part moved the reference with the model.
+     - serious
+     - The reference transimpedance and bandwidth are ``.meas`` results of the model's
+       own AC deck, read apart from the fit, and every column is read by name.
+     - The rows ``model_transimpedance_error`` (within 0.5 dB) and ``model_bandwidth``.
+   * - F8
+     - The model's noise was fitted to 500 MHz, while the transistors' output noise to
+       20 GHz was 1.50 mV rms at tt against the model's 1.0 mV. The sink's range and the
+       latch's offset were constants.
+     - serious
+     - The noise is fitted at the output to 10 GHz, and the sink range and the latch's
+       trip point are simulated at each corner.
+     - The row ``model_noise`` (the model's output rms in Icarus within 10% of
+       ``onoise_total``), and ``make model-params-check`` in CI, which compares the
+       committed tt parameters with the sign-off run's fit.
+   * - F9
+     - ``blank`` falling one cycle before ``done`` and ``half`` falling one cycle late
+       both passed the logic testbench and the reset test.
+     - serious
+     - The testbench checks at every edge that ``blank`` is the inverse of ``done``,
+       that ``half`` falls on its own edge, and that the code holds in the cycle before
+       each strobe. It prints the number of cases.
+     - The planted faults ``blank_early`` and ``half_late``, both failing ``logic_bench``,
+       and the row ``logic_cases``.
+   * - F10
+     - The flow's ``violations`` left out slew, capacitance and fanout violators, and its
+       only DRC was the router's own count. Its port budgets count from the clock's
+       source, not from the tree's arrival.
+     - serious
+     - The violators at both corners and the kit's KLayout deck on the routed GDS are
+       counted, and the SDC sets a fanout limit. The port paths are also timed with their
+       budgets moved by the tree's latency (design note on the trim logic's flow).
+     - The rows ``flow_violations``, ``flow_tree_setup_slack`` and
+       ``flow_tree_hold_slack``.
+   * - F11
+     - The datasheet gave tt for the flow's slack, which comes from the slow and fast
+       corners, and its model, trim-logic and offset tables were typed by hand.
+     - minor
+     - Every table is written by ``doc/datasheet_table.py`` from the sign-off run, which
+       names the flow's corner and each run's commit.
+     - The generator's tests.
+   * - F12
+     - The Gm pair's p-well junction is only partly in the C-only extraction (26 fF of
+       about 70 fF).
+     - minor
+     - The benches that simulate the extracted core add 44 fF from its source node to
+       ``vdd``.
+     - Every row with the core extracted, and ``core``.
+   * - F13
+     - Half of ``benches/`` was not benches: the testbenches of the trim logic and the
+       model's fit lay beside the ngspice decks.
+     - minor
+     - The trim logic's testbenches are in ``rtl/tb/``, and the model, its fit, its
+       decks and its own testbenches in ``model/``.
+     - The project's overview names each folder.

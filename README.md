@@ -26,7 +26,7 @@ The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.sp
 | `code[3:0]`, `half` | input | offset DAC code and the half-step cell, from `trim_sar` |
 | `strobe` | input | latch clock; the latch resets while it is low |
 | `cmp` | output | latch decision, 1 when `outp` was above `outn` at the rising edge of `strobe` |
-| `blank` | input | from `trim_sar`; while high, the average-photocurrent loop is held with its sink off |
+| `blank` | input | from `trim_sar`; while high, the input switch steers the photocurrent from the pad to a dump node, and the average-photocurrent loop is held with its sink off |
 | `vdd`, `vss` | supply | 1.8 V (1.71 to 1.89 V) and ground |
 
 `trim_sar` adds `clk` (77.76 MHz, the CDR's 622.08 MHz reference divided by 8), `rst_n`, `blank` and `done`. `rst_n` must rise only once both the supply and `iref` have settled, because the search runs once and a search made without `iref` keeps a wrong code until the next reset. `blank` is high from reset until the search ends, and the photodiode must stay dark while it is high.
@@ -107,7 +107,7 @@ The whole channel at typical (power-up, trim search and two PRBS7 periods), prin
 make sim
 ```
 
-Everything CI runs (netlists, the core's layout, the measurement code's tests, and `signoff run` on every configuration in `signoff/`: the channel at every corner with the mismatch samples, the model, the trim logic's testbenches and flow and four planted faults, and the drawn core with its own):
+Everything CI runs (netlists, the core's layout, the measurement code's tests, and `signoff run` on every configuration in `signoff/`: the channel at every corner with the mismatch samples, the model, the trim logic's testbenches and flow and the planted faults, and the drawn core with its own; then a check that the committed tt parameters of the model match the sign-off run's fit):
 
 ```
 make check
@@ -117,11 +117,11 @@ The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, which `make layout` run
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI.
 
-The model's parameters come from the `model` bench at each corner (`signoff sim signoff/rxfe.toml model --corner tt`). `make eye` fits the model at every corner, runs PRBS7 and PRBS15 through it with the trim search and the average loop acting, and rewrites the record of long eyes, `doc/eyes.md` (about 80 s). `make model-eye-plot` then draws `doc/img/model_eye.png`. `make model-params` remakes `tests/cases/model_params_tt.txt`, the tt parameters that the trim logic's testbench reads, and must be run after a change to the channel.
+The model's parameters come from the `model` bench at each corner (`signoff sim signoff/rxfe.toml model --corner tt`). `make eye` fits the model at every corner, runs PRBS7 and PRBS15 through it with the trim search and the average loop acting, and rewrites the record of long eyes, `doc/eyes.md` (about 80 s). `make model-eye-plot` then draws `doc/img/model_eye.png`. `make model-params` remakes `tests/cases/model_params_tt.txt`, the tt parameters that the trim logic's testbench reads, and must be run after a change to the channel. `make model-params-check`, the last step of `make check`, fails when that file differs from the fit of the sign-off run.
 
 `make logic` runs the trim logic's testbench around the model and its reset test in Icarus (about 90 s), and `make flow` takes `trim_sar` through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners (about 100 s).
 
-The datasheet's plots and its figure table are made from a sign-off run of the channel. `make plots` (or `make plots RUN=build/signoff/NAME` for another run folder) draws the transimpedance at each corner, the input noise density, the DAC staircase and the link eye into `doc/img/` with matplotlib, which the rest of the project does not need. `python3 doc/datasheet_table.py build/signoff/rxfe build/signoff/ch_core --replace FILE` writes the table of every row, with its worst figure, corner, source and status, between the `<!-- figures:begin -->` and `<!-- figures:end -->` lines of a markdown file, followed by each bench's run times. Both read the run's `report.json`, `spec/values.csv` and the files that the benches write in their run folders (`zt_curve.txt` from `ac`, `noise_density.txt` from `noise`).
+The datasheet's plots and its figure table are made from a sign-off run of the channel. `make plots` (or `make plots RUN=build/signoff/NAME` for another run folder) draws the transimpedance at each corner, the input noise density, the DAC staircase and the link eye into `doc/img/` with matplotlib, which the rest of the project does not need. `python3 doc/datasheet_table.py build/signoff/rxfe build/signoff/ch_core --replace FILE` writes the table of every row, with its worst figure, corner, source and status, followed by each bench's run times, between the `<!-- figures:begin -->` and `<!-- figures:end -->` lines of a markdown file, and likewise the offset before trim (`offset`), the model at each corner (`model`) and the trim logic (`logic`) where the file has their markers. Each run is named by the commit checked out and the day of its report. Both read the run's `report.json`, `spec/values.csv` and the files that the benches write in their run folders (`zt_curve.txt` from `ac`, `noise_density.txt` from `noise`).
 
 `make netlists` writes every leaf's simulation netlist (with its estimated wire capacitance) to `build/sim/` and its LVS netlist to `build/lvs/`. The PRBS7 photocurrent in `tests/cases/` is generated by `tests/cases/make_prbs7.py`, and `make cases` checks that the committed copy is current.
 
