@@ -1,4 +1,4 @@
-CELLS := tia ch_core cmfb_ota obuf offset_dac sa_latch bias dc_cancel pd_replica
+CELLS := tia ch_core cmfb_ota obuf offset_dac sa_latch bias dc_cancel pd_replica in_blank
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds the SKY130 kit)
 endif
@@ -74,10 +74,10 @@ plots:
 model-eye-plot:
 	$(PYTHON) doc/plot_model_eye.py build/eye
 
-# PRBS7 photocurrent of the link bench (committed; this checks that it is current)
+# PRBS7 photocurrents of the link and trim_light benches (committed; this checks that they are current)
 cases:
 	$(PYTHON) tests/cases/make_prbs7.py
-	git diff --exit-code -- tests/cases/prbs7_link.spice tests/cases/prbs7_link.json
+	git diff --exit-code -- tests/cases/prbs7_link.spice tests/cases/prbs7_link.json tests/cases/prbs7_search.spice
 
 # whole channel at typical: power-up, trim search and PRBS7
 sim: all

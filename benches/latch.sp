@@ -17,12 +17,14 @@ vhalf dhalf 0 {vdd}
 * strobed every 20 ns from 300 ns, 10 ns high like the search's decide phase
 vstrobe dstrobe 0 pulse(0 {vdd} 300n 0.1n 0.1n 9.9n 20n)
 
-* photocurrent: a steady part that nulls the channel's offset, found below, and a ramp
+* input current: a steady part that nulls the channel's offset, found below, and a ramp
 * of 6 uA over 3.2 us, 0.1 to 0.14 mV a strobe at the output
-iph 0 src dc 0
-iramp 0 src pwl(0 -3u 250n -3u 3450n 3u)
+* Both go into the main TIA's input behind the input switch, which blanks the pad here.
+iph 0 tia_in dc 0
+iramp 0 tia_in pwl(0 -3u 250n -3u 3450n 3u)
 
-xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe vdig cmp outp outn vdd vdig 0 bench_channel
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe vdig cmp outp outn vdd vdig 0
++ pd tia_in x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc tia_in bench_open
 
 .control
 set num_threads=1

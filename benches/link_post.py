@@ -11,7 +11,7 @@ import measure  # noqa: E402
 
 PATTERN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "prbs7_link.json"
 # Trimmed offset: the last clock cycle before done, after half has dropped and the
-# output has settled, and before the light and the average loop start.
+# output has settled, while the input is still blanked and the average loop held.
 OFFSET_WINDOW_S = (-12e-9, -1e-9)
 
 

@@ -9,11 +9,11 @@ iph 0 src dc 0
 
 * DAC at code 8 with the half step off, latch idle, blank low
 xdut src iref vdig 0 0 0 0 0 0 cmp outp outn vdd vdig 0
-+ pd tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in dummy_in dummy_fb dc_ctl dc_gate bench_open
++ pd tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in dummy_in dummy_fb dc_ctl dc_gate tia_in bench_open
 
 * probes: a voltage source from the returning side to the forward input, a current into the input
-vprobe_tia tia_fb pd dc 0 ac 0
-iprobe_tia 0 pd dc 0 ac 0
+vprobe_tia tia_fb tia_in dc 0 ac 0
+iprobe_tia 0 tia_in dc 0 ac 0
 vprobe_chp ch_fbp ch_xp dc 0 ac 0
 vprobe_chn ch_fbn ch_xn dc 0 ac 0
 iprobe_chp 0 ch_xp dc 0 ac 0
@@ -41,7 +41,7 @@ alter iprobe_cm ac = 0
 
 alter vprobe_tia ac = 1
 ac dec 40 1e3 1e11
-wrdata tia_v.txt v(pd)
+wrdata tia_v.txt v(tia_in)
 alter vprobe_tia ac = 0
 alter iprobe_tia ac = 1
 ac dec 40 1e3 1e11

@@ -9,15 +9,17 @@ iiref 0 iref pwl(0 0 0.5u 0 0.6u 10u)
 iph 0 src dc 0
 
 * fixed input offset
-* 3.2 uA drawn out of the photodiode node for the whole run puts about -15 mV at the
-* output (4.7 kOhm at tt), so a wrong first decision cannot end within 12 mV.
-ifixed src 0 dc 3.2u
+* 3.2 uA into the dummy TIA's input for the whole run puts about -15 mV at the output
+* (4.7 kOhm at tt), so a wrong first decision cannot end within 12 mV. It sits behind
+* the input switch, which would blank it at the pad.
+ifixed 0 dummy_in dc 3.2u
 
 vclk clk 0 pulse(0 1.8 5n 0.1n 0.1n 6.33n 12.86n)
 vrst rst_n 0 pwl(0 0 1.6u 0 1.601u 1.8)
 
 xlogic clk rst_n cmp dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank blank done trim_logic
-xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0 bench_channel
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0
++ pd tia_in x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc tia_in bench_open
 
 .save v(outp) v(outn) v(done) v(dcode3) v(dcode2) v(dcode1) v(dcode0)
 .control

@@ -2,15 +2,21 @@
 
 * Channel with its loop ports brought out, for the loop-gain bench
 .subckt rxfe_open pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
-+ tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in dummy_in dummy_fb dc_ctl dc_gate
++ tia_fb ch_xp ch_xn ch_fbp ch_fbn cmfb_out cmfb_in dummy_in dummy_fb dc_ctl dc_gate tia_in
+
+* input blanking: the pad is steered to a dump node while blank is high
+xblank pd tia_in blank vdd vss in_blank
 
 * main and dummy TIA
-xtia pd tia_fb tia_out vdd vss tia
+xtia tia_in tia_fb tia_out vdd vss tia
 xdummy dummy_in dummy_fb dummy_out vdd vss tia
-xreplica dummy_in vss pd_replica
+
+* the dummy sees the photodiode's replica through an always-on copy of the switch
+xblank_dummy dummy_pad dummy_in vss vdd vss in_blank
+xreplica dummy_pad vss pd_replica
 
 * offset DAC into both TIA inputs
-xdac code3 code2 code1 code0 half pd dummy_in ib_dac vdd vss offset_dac
+xdac code3 code2 code1 code0 half tia_in dummy_in ib_dac vdd vss offset_dac
 
 * split Cherry-Hooper; the dummy is its positive input, so light raises outp
 xch dummy_out tia_out ch_xp ch_xn ch_fbp ch_fbn yp yn xcm ycm cmfb_in ib_gm ib_tia vdd vss ch_core
@@ -20,13 +26,15 @@ xota ycm xcm cmfb_out ib_ota vdd vss cmfb_ota
 xbuf yp yn outp outn ib_buf vdd vss obuf
 xlatch outp outn strobe cmp vdd vss sa_latch
 
-* average-photocurrent loop, sinking from pd
-xdc outp outn blank ib_dc dc_ctl dc_gate pd vdd vss dc_cancel
+* average-photocurrent loop, sinking from the TIA's input
+xdc outp outn blank ib_dc dc_ctl dc_gate tia_in vdd vss dc_cancel
 
 xbias iref ib_gm ib_tia ib_buf ib_ota ib_dac ib_dc vdd vss bias
 
 * wiring between blocks
 cw_pd pd vss 10f
+cw_tia_in tia_in vss 10f
+cw_dummy_pad dummy_pad vss 10f
 cw_tia tia_out vss 10f
 cw_dummy_in dummy_in vss 10f
 cw_dummy_out dummy_out vss 10f
@@ -58,5 +66,5 @@ cw_iref iref vss 10f
 * Channel as used: every loop closed
 .subckt rxfe pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
 xchannel pd iref code3 code2 code1 code0 half strobe blank cmp outp outn vdd vss
-+ pd x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc rxfe_open
++ tia_in x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc tia_in rxfe_open
 .ends rxfe
