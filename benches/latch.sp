@@ -14,11 +14,13 @@ vcode1 dcode1 0 0
 vcode0 dcode0 0 0
 vhalf dhalf 0 {vdd}
 
-* strobed every 20 ns from 300 ns, 10 ns high like the search's decide phase
-vstrobe dstrobe 0 pulse(0 {vdd} 300n 0.1n 0.1n 9.9n 20n)
+* strobed every two clock cycles from 300 ns, high for one cycle as in the search, which
+* reads cmp at the next edge; small inputs take several ns to decide at ss, so a shorter
+* strobe would read that delay as offset
+vstrobe dstrobe 0 pulse(0 {vdd} 300n 0.1n 0.1n 12.66n 25.72n)
 
 * input current: a steady part that nulls the channel's offset, found below, and a ramp
-* of 6 uA over 3.2 us, 0.1 to 0.14 mV a strobe at the output
+* of 6 uA over 3.2 us, 0.13 to 0.18 mV a strobe at the output
 * Both go into the main TIA's input behind the input switch, which blanks the pad here.
 iph 0 tia_in dc 0
 iramp 0 tia_in pwl(0 -3u 250n -3u 3450n 3u)

@@ -8,7 +8,8 @@ Model bench: trip point of the trim latch at the buffer's outputs, in the channe
 vsup vdd 0 {vdd}
 vdig vdig 0 {vdd}
 iiref 0 iref 10u
-iph 0 src dc 0
+* the input current goes into the main TIA's input, behind the input switch that blank opens
+iph 0 tia_in dc 0
 
 * DAC at the first trial, code 8 with the half step on, and blank high as in the search
 vcode3 dcode3 0 {vdd}
@@ -23,13 +24,14 @@ vblank dblank 0 {vdd}
 * there. Small inputs take several ns to decide at ss, so a shorter window reads as offset.
 vstrobe dstrobe 0 pulse(0 {vdd} 3n 0.1n 0.1n 20n 40n)
 
-xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0 bench_channel
+xdut src iref dcode3 dcode2 dcode1 dcode0 dhalf dstrobe dblank cmp outp outn vdd vdig 0
++ pd tia_in x_p x_n x_p x_n cmfb cmfb dummy_in dummy_in dc dc tia_in bench_open
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(cmp)
 
-* photocurrent for zero output, from two operating points
+* input current for zero output, from two operating points
 op
 let out_dark = v(outp) - v(outn)
 set out_dark = $&out_dark
@@ -38,7 +40,7 @@ op
 let out_lit = v(outp) - v(outn)
 let null_current = -$out_dark / ((out_lit - $out_dark) / 1u)
 
-* Bisection on the photocurrent, 2 uA (about 10 mV) either side of the null, each trial
+* Bisection on the input current, 2 uA (about 10 mV) either side of the null, each trial
 * a strobe from the settled output. Variables carry the bounds across the runs' plots.
 let low = null_current - 2u
 let high = null_current + 2u
