@@ -1,6 +1,6 @@
 # koslinkfrontend: 622.08 Mb/s optical receive front end
 
-koslinkfrontend turns the photocurrent of an external photodiode into a differential voltage for a clock-and-data-recovery (CDR) block. It runs from one 1.8 V supply on SKY130 and is DC-coupled from input to output. An inverter-based shunt-feedback TIA and its matched dummy feed a split Cherry-Hooper amplifier with its own common-mode loop, and a diode-loaded buffer drives the CDR's 50 fF inputs. After reset a successive-approximation search (`trim_sar`) sets a signed 4-bit offset DAC at the two TIA inputs through a StrongARM latch. In operation a slow loop sinks the average photocurrent, so the eye is centred on zero differential, where the CDR slices.
+koslinkfrontend turns the photocurrent of an external photodiode into a differential voltage for a clock-and-data-recovery (CDR) block. It runs from one 1.8 V supply on SKY130 and is DC-coupled from input to output. An inverter-based shunt-feedback TIA and its matched dummy feed a split Cherry-Hooper amplifier with its own common-mode loop, and a diode-loaded buffer drives the CDR's 50 fF inputs. After reset a successive-approximation search (`trim_sar`) sets a signed 4-bit offset DAC at the two TIA inputs through a StrongARM latch. While it searches, a switch at the input steers the photocurrent away from the TIA, so light present at power-up does not move the result. In operation a slow loop sinks the average photocurrent, so the eye is centred on zero differential, where the CDR slices.
 
 ![Cherry-Hooper core as drawn](img/ch_core_layout.png)
 
@@ -16,7 +16,7 @@ The Cherry-Hooper core above is drawn by `layout/ch_core.tcl` with the kit's dev
 | `code[3:0]`, `half` | input | offset DAC code and the half-step cell, from `trim_sar` |
 | `strobe` | input | latch clock, the latch resets while it is low |
 | `cmp` | output | latch decision, 1 when `outp` was above `outn` at the rising edge of `strobe` |
-| `blank` | input | from `trim_sar`, holds the average-photocurrent loop with its sink off while high |
+| `blank` | input | from `trim_sar`; while high, the input switch steers the photocurrent from the pad to a dump node, and the average-photocurrent loop is held with its sink off |
 | `vdd`, `vss` | supply | 1.8 V (1.71 to 1.89 V) and ground |
 
 `trim_sar` (`rtl/trim_sar.sv`) adds these ports.
@@ -33,7 +33,7 @@ The Cherry-Hooper core above is drawn by `layout/ch_core.tcl` with the kit's dev
 
 After `rst_n` rises, `trim_sar` holds `blank` high and the DAC at code 8 with `half` on for 96 cycles (1.23 us), so the channel has settled from power-up before anything is read. It then decides bits 3 to 0 in three cycles each. A decision keeps the trial bit when the latch says the output is still positive, because a higher code lowers the output. `half` drops after the last bit, which leaves the output within half a step of zero, and two cycles later `done` rises and `blank` falls. The whole search takes 110 cycles (1.41 us). An offset beyond the DAC's reach ends at code 0 or 15.
 
-The photodiode must stay dark while `blank` is high. Once light arrives, the average loop integrates the output and sinks the mean photocurrent from `pd` (0 to 50 uA), so the ones and zeros sit either side of zero differential. The loop sets the channel's low cutoff between 100 and 250 kHz. In the dark a negative residual offset leaves the loop on its clamp, so no windup builds up however long the dark lasts.
+While `blank` is high the input switch (`in_blank`) opens between the pad and the main TIA's input and steers the pad to a dump node held near the TIA's trip point, so the search sees the dark offset whatever light is present. The DAC and the average loop sit on the TIA's side of the switch. When `done` rises the switch closes, and the pad's charge disturbs the output for about 3 ns; it is back within 2 mV within two clock cycles at every corner (design note on input blanking). Once light reaches the TIA, the average loop integrates the output and sinks the mean photocurrent from the TIA's input (0 to 50 uA at every corner, more at most), so the ones and zeros sit either side of zero differential. The loop sets the channel's low cutoff between 100 and 250 kHz. In the dark a negative residual offset leaves the loop on its clamp, so no windup builds up however long the dark lasts.
 
 ## Conditions
 
@@ -141,64 +141,44 @@ Wall time of the benches in the run of ch_core, from the file times of each run'
 
 ## Offset before trim
 
-The untrimmed offset is the mean output at code 7 with `half` off and code 8 with `half` on, the one pair of settings where the DAC's currents cancel. The table gives the mean less and plus three sigma over 12 fixed-seed mismatch samples at each corner, from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`), with the core extracted.
+The untrimmed offset is the mean output at code 7 with `half` off and code 8 with `half` on, the one pair of settings where the DAC's currents cancel. The table gives the mean and the mean less and plus three sigma (sample standard deviation) of the 12 fixed-seed mismatch samples at each corner, with the core extracted, from the sign-off run named under the figure table.
 
-| Corner | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
-|---|---|---|
-| tt | -25.8 | +22.8 |
-| ss_cold | -25.9 | +23.3 |
-| ss_hot | -26.1 | +23.1 |
-| ff_cold | -25.3 | +22.5 |
-| ff_hot | -24.7 | +21.2 |
+<!-- offset:begin -->
+<!-- offset:end -->
 
-Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). After the search the worst sample was left 3.96 mV from zero (ss_cold, row `offset_trimmed`), and no sample ended more than one code from its own best code on its staircase (row `search_code`).
+Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). How far the search leaves each sample from zero is the row `offset_trimmed`, and how far from its own best code on its staircase the row `search_code`.
 
 ## Model
 
-`model/rxfe_model.sv` is a real-number SystemVerilog model of the channel at a fixed step of 1/32 UI (50.2 ps). A low-frequency transimpedance sits behind a complex pole pair and one real pole. The offset, the DAC's output at each code and half state, and the average loop's sink act as currents at the input. The loop is an integrator on the output, clamped to 0 to 50 uA and held while `blank` is high, and the latch decides at the rising edge of `strobe` against its own offset. Input noise is white plus a part rising with frequency, drawn from a seeded generator. It is fitted to `.noise` from 1 MHz to 500 MHz, so it is an estimate.
+`model/rxfe_model.sv` is a real-number SystemVerilog model of the channel at a fixed step of 1/32 UI (50.2 ps). A low-frequency transimpedance sits behind a complex pole pair and one real pole. The offset, the DAC's output at each code and half state, and the average loop's sink act as currents at the input. The loop is an integrator on the output, clamped between zero and the sink's range and held while `blank` is high, and the latch decides at the rising edge of `strobe` against its own offset. Input noise is white plus a part rising with frequency, drawn from a seeded generator. It is fitted to the output noise of `.noise` up to 10 GHz, so it is an estimate.
 
-The `model` bench simulates the channel's cells at the corner it runs at (dark AC, noise at 10 uA, and the 16 codes in both half states), fits the parameters, and runs the model in Icarus on a 1 uA step and on a swept tone. The table gives its figures from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`). "Transistors" means the channel with the core extracted.
+The `model` bench simulates the channel's cells at the corner it runs at (dark AC, 10 uA AC, noise at 10 uA, the 16 codes in both half states, the sink's range and the latch's trip point), fits the parameters, and runs the model in Icarus on a 1 uA step, a swept tone and its own noise. The transistors' transimpedance, bandwidth and output noise are ngspice's own measures in those decks, apart from the fit. The table comes from the sign-off run named under the figure table. "Transistors" means the channel with the core extracted.
 
-| Corner | Zt, model and transistors (dBOhm) | Bandwidth, model (MHz) | Bandwidth, transistors (MHz) | Error (%) | f0 (GHz) | Q | Real pole (GHz) | Low cutoff (kHz) | White noise (pA/sqrt(Hz)) | Noise, fit and .noise (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 73.56 | 970.7 | 963.2 | 0.78 | 1.018 | 0.715 | 2.68 | 149.9 | 5.68 | 0.126 / 0.139 |
-| ss_cold | 73.91 | 925.6 | 916.8 | 0.96 | 0.814 | 0.840 | 4.21 | 168.6 | 4.95 | 0.111 / 0.127 |
-| ss_hot | 74.73 | 807.5 | 801.5 | 0.75 | 0.787 | 0.750 | 3.00 | 124.9 | 5.79 | 0.134 / 0.145 |
-| ff_cold | 72.21 | 1172.0 | 1161.7 | 0.89 | 1.415 | 0.681 | 2.18 | 192.2 | 5.43 | 0.118 / 0.133 |
-| ff_hot | 72.20 | 910.2 | 917.6 | 0.81 | 1.482 | 0.724 | 1.01 | 132.1 | 6.58 | 0.144 / 0.150 |
-| ss_hot_rlow | 70.30 | 1018.3 | 1012.8 | 0.54 | 0.932 | 0.820 | 3.04 | 114.2 | 7.02 | 0.154 / 0.167 |
+<!-- model:begin -->
+<!-- model:end -->
 
-The model's transimpedance equals the transistors' at 1 MHz by construction, and its bandwidth is within 1% at every corner against the specification's 10%. The fitted noise leaves out the rise below 1 MHz, where the average loop takes the gain away, so it integrates to 4 to 13% less than `.noise` over 1 kHz to 500 MHz (design note on fitting the model).
+The rows `model_bandwidth`, `model_transimpedance_error` and `model_noise` hold the model to the transistors at every corner (design note on fitting the model).
 
 ## Long eyes
 
-`make eye` runs the model at every corner on PRBS7 and PRBS15, 32768 judged bits each, at 20 uA peak to peak with the trim search and the average loop acting and the model's noise on. Each eye is sliced at zero differential. Every eye is open with no bit error. The smallest eye is 55.4 mV on PRBS15 at ss_hot_rlow, and the crossings spread over at most 0.076 UI, noise included. The full table, with the command that made it, is the record of long eyes (`doc/eyes.md`).
+`make eye` runs the model at every corner on PRBS7 and PRBS15, 32768 judged bits each, at 20 uA peak to peak with the trim search and the average loop acting and the model's noise on. Each eye is sliced at zero differential. Every eye is open with no bit error. The full table, with each eye's opening and the crossings' spread, with the command that made it, is the record of long eyes (`doc/eyes.md`).
 
 ![Long eye of the model](img/model_eye.png)
 
-The model's eye at tt on PRBS7 is 87.8 mV open, against 92.9 mV from the transistors over two PRBS7 periods in the `link` bench of the sign-off run. PRBS15 closes the eye by another 4 to 8 mV, because its long runs of equal bits let the output wander below the loop's low cutoff.
+PRBS15 closes the eye by a few mV more than PRBS7, because its long runs of equal bits let the output wander below the loop's low cutoff.
 
 ## Trim logic
 
-`trim_sar` is checked in Icarus by a self-checking testbench around the model at its tt parameters and by a reset test, both run by the `logic` bench (design note on the trim search's testbenches). The testbench runs 749 cases over output offsets from -60 to +60 mV with latch offsets of 0, +-1.2 and +-3.6 mV, and 24 cases with the model's noise on. It checks each final code against the ideal search and the nearest-zero code on the model's own DAC table, the clamp at code 0 or 15, the 110 cycles from reset to `done` and every strobe. The reset test asserts `rst_n` 401 times from a fixed seed (139 times mid-search and 67 times on the edge where `done` rises) and counts every unknown output from the first reset on.
+`trim_sar` is checked in Icarus by a self-checking testbench around the model at its tt parameters and by a reset test, both run by the `logic` bench (design note on the trim search's testbenches). The testbench runs 749 cases over output offsets from -60 to +60 mV with latch offsets of 0, +-1.2 and +-3.6 mV, and 24 cases with the model's noise on. It checks each final code against the ideal search and the nearest-zero code on the model's own DAC table, the clamp at code 0 or 15, the 110 cycles from reset to `done`, every strobe, and at every clock edge that `blank` is the inverse of `done`, that `half` falls on its own edge and that the code holds in the cycle before each strobe. The reset test asserts `rst_n` 401 times from a fixed seed (139 times mid-search and 67 times on the edge where `done` rises) and counts every unknown output from the first reset on.
 
-The flow takes `trim_sar` through the stock OpenROAD flow on sky130hd at 77.76 MHz, with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and times the routed block again at each corner with that corner's extraction (design note on the trim logic's flow).
+The flow takes `trim_sar` through the stock OpenROAD flow on sky130hd at 77.76 MHz, with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, times the routed block again at each corner with that corner's extraction, and runs the kit's KLayout DRC deck on its GDS (design note on the trim logic's flow). The table comes from the sign-off run named under the figure table.
 
-| Figure | Value |
-|---|---|
-| Failed checks of the testbench | 0 of 749 cases |
-| Unknown outputs after reset | 0 |
-| Wrong reset values or restarts | 0 |
-| Routing, DRC and antenna violations | 0 |
-| Setup slack, slow and fast | 6.407 ns and 7.422 ns |
-| Hold slack, slow and fast | 0.526 ns and 0.178 ns |
-| Cells without taps and fillers | 103 (22 registers), 1217 um^2 of cells in a 3337 um^2 core |
-
-These come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`).
+<!-- logic:begin -->
+<!-- logic:end -->
 
 ## Plots
 
-Each plot is drawn by `doc/plots.py` from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`), with the core extracted, except the model's eye, which `doc/plot_model_eye.py` draws from the work folder of `make eye`. Each says its source in its title.
+Each plot is drawn by `doc/plots.py` from the sign-off run named under the figure table, with the core extracted, except the model's eye, which `doc/plot_model_eye.py` draws from the work folder of `make eye`. Each says its source in its title.
 
 ![Transimpedance at each corner](img/zt_corners.png)
 
