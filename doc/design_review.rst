@@ -232,6 +232,21 @@ and the bench, row or planted fault that now shows it. No requirement was eased.
      - minor
      - Removed; the facts are in the design notes.
      - The pending list, which holds only unmet rows and parts not built.
+   * - F1
+     - Only the benches blanked the photocurrent during the search. With 10 uA of PRBS7
+       present at tt the search ended at code 11 instead of 10, and with another data
+       phase it could reach code 15, about -21 mV, which a sink-only loop cannot remove
+       in the dark.
+     - serious
+     - ``in_blank``, a PMOS switch between the pad and the main TIA's input that opens
+       while ``blank`` is high, and one that steers the pad to a dump node held near the
+       TIA's trip point, with an always-on copy at the dummy. No bench gates its light
+       by ``blank``, and the fixed offsets of ``link`` and ``trim_late`` are currents
+       behind the switch. The switch costs 12 to 13% of bandwidth against its own 5%
+       target, which stays on the pending list (design note on input blanking).
+     - ``link`` with its light on from the start of the supply ramp (row
+       ``link_offset``), and ``trim_light`` with PRBS7 of 20 uA peak to peak throughout
+       the search at every corner (row ``light_search_offset``).
    * - F4
      - A dead half-step cell left the search within one step instead of half, and every
        row passed (code error at most 1, offset under 12 mV).

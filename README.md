@@ -3,14 +3,14 @@
 koslinkfrontend is the receive front end of a 622.08 Mb/s optical link on SKY130, running from one 1.8 V supply. It turns the photocurrent of an external photodiode into a differential voltage for the clock-and-data-recovery (CDR) block, DC-coupled from input to output. An inverter-based shunt-feedback TIA and its matched dummy feed a split Cherry-Hooper amplifier, whose Gm stage and feedback TIA stage sit side by side between the rails, so the chain keeps working at 1.71 V when slow and cold. A common-mode loop holds the TIA stage's output common mode at its input's, so no DC current flows in its feedback resistors. A signed 4-bit offset DAC at the two TIA inputs is set once after reset by a successive-approximation search that reads the output through a StrongARM latch.
 
 ```
- pd ──┬┬────────────► tia (main) ──tia_out──┐
-      ││                                    ├─► ch_core ──yp/yn──► obuf ──outp/outn──┬──► CDR (50 fF each)
-      │└◄── dc_cancel (off while blank) ◄───┼────────────────────────────────────────┤
- offset_dac ────────► tia (dummy) ─dummy_out┘     ▲   │ xcm, ycm          │          ▼
-  ▲  each cell steers its current               cmfb ◄── cmfb_ota ◄──┘           sa_latch ──cmp──┐
-  │  to the main or the dummy input                                                              │
-  └──── code[3:0], half ◄───────────────── trim_sar ◄────────────────────────────────────────────┘
-                                            └── strobe ─► sa_latch,  blank ─► dc_cancel, photodiode
+ pd ── in_blank ──┬┬─────► tia (main) ──tia_out──┐
+   (open, pad to  ││                             ├─► ch_core ──yp/yn──► obuf ──outp/outn──┬──► CDR (50 fF each)
+    dump, while   │└◄── dc_cancel (off while blank) ◄──────────────────────────────────────┤
+    blank)        │                              │     ▲   │ xcm, ycm          │          ▼
+ offset_dac ──────┴───► tia (dummy) ─dummy_out───┘   cmfb ◄── cmfb_ota ◄──┘         sa_latch ──cmp──┐
+  ▲  each cell steers its current to the main or the dummy input                                  │
+  └──── code[3:0], half ◄───────────────── trim_sar ◄──────────────────────────────────────────────┘
+                                            └── strobe ─► sa_latch,  blank ─► in_blank, dc_cancel
  bias: constant-gm cell ─► Gm, TIA-stage and buffer tails;  iref ─► OTA tail, DAC and dc_cancel
 ```
 
@@ -29,9 +29,9 @@ The leaf cells are xschem schematics in `xschem/`, the channel is `spice/rxfe.sp
 | `blank` | input | from `trim_sar`; while high, the input switch steers the photocurrent from the pad to a dump node, and the average-photocurrent loop is held with its sink off |
 | `vdd`, `vss` | supply | 1.8 V (1.71 to 1.89 V) and ground |
 
-`trim_sar` adds `clk` (77.76 MHz, the CDR's 622.08 MHz reference divided by 8), `rst_n`, `blank` and `done`. `rst_n` must rise only once both the supply and `iref` have settled, because the search runs once and a search made without `iref` keeps a wrong code until the next reset. `blank` is high from reset until the search ends, and the photodiode must stay dark while it is high.
+`trim_sar` adds `clk` (77.76 MHz, the CDR's 622.08 MHz reference divided by 8), `rst_n`, `blank` and `done`. `rst_n` must rise only once both the supply and `iref` have settled, because the search runs once and a search made without `iref` keeps a wrong code until the next reset. `blank` is high from reset until the search ends. While it is high the input switch `in_blank` steers the pad's current to a dump node, so light present at power-up does not move the search.
 
-Light adds current in one direction only, so with the offset trimmed to zero in the dark the ones would sit about 90 mV above the zeros and a CDR slicing at zero differential would read every bit as a one. The average-photocurrent loop `dc_cancel` integrates the output and sinks the average from `pd`, which centres the eye on zero and sets the channel's low cutoff near 150 kHz. It is held off while `blank` is high, so the search sees the dark offset alone.
+Light adds current in one direction only, so with the offset trimmed to zero in the dark the ones would sit about 90 mV above the zeros and a CDR slicing at zero differential would read every bit as a one. The average-photocurrent loop `dc_cancel` integrates the output and sinks the average from `pd`, which centres the eye on zero and sets the channel's low cutoff near 150 kHz. It is held off while `blank` is high, when the input switch blanks the pad too, so the search sees the dark offset alone.
 
 ## Results
 
