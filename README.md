@@ -35,67 +35,73 @@ Light adds current in one direction only, so with the offset trimmed to zero in 
 
 ## Results
 
-The Cherry-Hooper core is drawn by `layout/ch_core.tcl` and every transistor-level figure below comes from the channel with that core put back as its C-only extraction, while the other blocks run from their schematics (with estimated wire loads). For the four rows that the specification marks as extracted, the figure with the core's schematic is given beside it. The figures come from the sign-off run of `.ci/run` on a clean clone on 2026-12-22 (`signoff run signoff/rxfe.toml`, its `spec/table.md` and `spec/values.csv`), and the schematic figures from `signoff sim signoff/rxfe.toml ac noise --schematic` on the same day. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners.
+The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-level figure below comes from the channel with that core put back as its C-only extraction (with 44 fF of the Gm pair's p-well junction that the extraction leaves out), while the other blocks, the input switch among them, run from their schematics with estimated wire loads. The figures come from `.ci/run` on a clean clone of commit b0caaf4203 with an empty HOME on 2026-12-22 (`signoff run signoff/rxfe.toml`, its `spec/values.csv`), which ended SIGNOFF PASS with all 47 rows met and its seven planted faults caught, and SIGNOFF PASS for the drawn core. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners. The datasheet's generated table gives every row with its limit, worst figure, corner and source.
 
-| Figure | Specification | At tt | Worst, corner | Core on its schematic, worst |
-|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 66 dBOhm | 73.6 dBOhm | 70.3 dBOhm, ss_hot_rlow | 70.4 dBOhm, ss_hot_rlow |
-| -3 dB bandwidth | at least 400 MHz | 964 MHz | 802 MHz, ss_hot | 816 MHz, ss_hot |
-| Peaking | at most 1 dB | 0.00 dB | 0.38 dB, ss_cold | 0.18 dB, ss_cold |
-| Input noise, 1 kHz to 500 MHz (.noise, worse of dark and 10 uA of light) | at most 1 uA rms | 0.139 uA | 0.166 uA, ss_hot_rlow | 0.166 uA, ss_hot_rlow |
-| Deterministic jitter at zero differential, two PRBS7 periods | at most 0.2 UI | 0.008 UI | 0.010 UI, ff_hot | |
-| Bit errors at zero differential, whole channel with the trim and the average loop acting | 0 | 0 | 0 at every corner | |
-| Eye opening at zero differential | | 92.9 mV | 63.9 mV, ss_hot_rlow | |
-| CMFB loop phase margin | at least 60 deg | 73.8 deg | 72.8 deg, ss_cold | |
-| TIA loop phase margin | at least 60 deg | 76.8 deg | 69.3 deg, ss_cold | |
-| Cherry-Hooper loop phase margin | at least 60 deg | 82.3 deg | 81.9 deg, ss_hot | |
-| Settling after a 1 us supply ramp | at most 1000 ns | 10.5 ns | 15.5 ns, ss_hot | |
-| Offset after trim, 12 samples | at most 12 mV | 3.3 mV | 4.0 mV, ss_cold | |
-| DAC step at the output, 12 samples | at most 8 mV | 5.6 mV | 6.4 mV, ss_hot | |
-| Untrimmed offset, mean and 3 sigma of 12 samples (reported) | | -25.8 to +22.8 mV | -26.1 to +23.1 mV, ss_hot | |
-| Power | at most 20 mW at typical | 7.91 mW | | |
+| Figure | Specification | At tt | Worst, corner |
+|---|---|---|---|
+| Transimpedance at 1 MHz | at least 66 dBOhm | 73.6 dBOhm | 70.3 dBOhm, ss_hot_rlow |
+| -3 dB bandwidth | at least 400 MHz | 843 MHz | 699 MHz, ss_hot |
+| Peaking | at most 1 dB | 0.00 dB | 0.05 dB, ss_cold |
+| Input noise, 1 kHz to 500 MHz (.noise, worse of dark and 10 uA of light) | at most 1 uA rms | 0.143 uA | 0.173 uA, ss_hot_rlow |
+| Deterministic jitter at zero differential, two PRBS7 periods | at most 0.2 UI | 0.009 UI | 0.012 UI, ff_hot |
+| Bit errors at zero differential, whole channel with the trim, the input switch and the average loop acting | 0 | 0 | 0 at every corner |
+| CMFB loop phase margin | at least 60 deg | 73.8 deg | 72.8 deg, ss_cold |
+| TIA loop phase margin | at least 60 deg | 80.0 deg | 73.7 deg, ss_cold |
+| Cherry-Hooper loop phase margin | at least 60 deg | 82.2 deg | 81.8 deg, ss_hot |
+| Settling after a 1 us supply ramp | at most 1000 ns | 88.5 ns | 100.5 ns, ss_hot |
+| Offset after trim, 12 samples | at most 12 mV | | 3.9 mV, ss_cold |
+| DAC step at the output, 12 samples | at most 8 mV | | 7.1 mV, ss_hot |
+| Untrimmed offset, mean and 3 sigma of 12 samples (reported) | | -29.3 to +26.3 mV | -29.6 mV, ff_hot |
+| Power | at most 20 mW at typical | 7.91 mW | |
 
-The project's own rows, from the design reviews:
+The project's own rows:
 
 | Figure | Limit | At tt | Worst, corner |
 |---|---|---|---|
-| Transimpedance drop 100 mV below the supply | at most 1 dB | 0.20 dB | 0.46 dB, ss_cold |
+| Transimpedance drop 100 mV below the supply | at most 1 dB | 0.21 dB | 0.46 dB, ss_cold |
 | Smallest saturation margin in the signal path | at least 50 mV | 134 mV | 80 mV, ss_hot_rlow |
 | Output common mode | 0.85 to 1.35 V | 1.14 V | 0.94 V, ss_cold; 1.31 V, ff_hot |
 | Low cutoff with 10 uA of light | 100 to 250 kHz | 150 kHz | 114 kHz, ss_hot_rlow; 192 kHz, ff_cold |
 | Average loop phase margin at 10 uA | at least 60 deg | 80.8 deg | 79.5 deg, ss_cold |
-| Dummy TIA loop phase margin | at least 60 deg | 76.1 deg | 68.6 deg, ss_hot_rlow |
-| Output mean under 10 uA of steady light, 12 samples | at most 12 mV | 3.2 mV | 4.1 mV, ff_hot |
+| Dummy TIA loop phase margin | at least 60 deg | 79.4 deg | 72.6 deg, ss_hot_rlow |
+| Output mean under 10 uA of steady light, 12 samples | at most 12 mV | | 4.1 mV, ff_hot |
 | Output mean under 50 uA, 100 mV below the supply | at most 2 mV | 0.71 mV | 0.98 mV, ss_hot |
 | Acquisition after 20 us of dark, code one step off | at most 6 us | 3.7 us | 4.6 us, ss_hot_rlow |
 | Searched code from the sample's best code, 12 samples | at most 1 code | 1 | 1 |
-| Smallest DAC step, 12 samples | at least 1 mV | 3.9 mV | 3.1 mV, ff_cold |
-| Latch offset sigma in the channel, 12 samples | at most 2 mV | 1.12 mV | 1.18 mV, ff_hot |
-| Offset after trim in the link bench (+15 mV before trim) | at most 12 mV | 1.69 mV | 2.16 mV, ss_cold |
-| Offset after trim with `iref` late (-15 mV before trim) | at most 12 mV | 1.39 mV | 1.55 mV, ss_hot |
+| Half-step cell's shift, share of the step | 0.4 to 0.6 | 0.481 | 0.479, ss_cold |
+| Smallest DAC step, 12 samples | at least 1 mV | | 2.5 mV, ss_cold |
+| Latch offset sigma in the channel, 12 samples | at most 2 mV | | 1.08 mV, ff_hot |
+| Latch mean offset in the channel, 12 samples | within 1 mV | | -0.26 mV, ff_cold |
+| Offset after trim in the link bench (+15 mV before trim, light on from power-up) | at most 12 mV | 1.70 mV | 2.17 mV, ss_cold |
+| Offset after trim with PRBS7 of 20 uA peak to peak throughout the search | at most 12 mV | 0.53 mV | 0.65 mV, ff_cold |
+| Offset after trim with `iref` late (-15 mV before trim) | at most 12 mV | 1.38 mV | 1.55 mV, ss_hot |
 | Smallest tail after the 1 us ramp, of typical | at least 50% | 99.7% | 67.3%, ss_cold |
 | End of the 1 us ramp against the operating point | at most 2 mV | 0.009 mV | 0.022 mV, ss_cold |
 | Smallest tail after a 1 ms ramp, of typical | at least 50% | 99.7% | 67.3%, ss_cold |
-| Bit errors sliced at zero differential | 0 | 0 | 0 at every corner |
 
-The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin of 81.9 to 84.0 deg on the extraction with its CMFB amplifier and the buffer as its load. The channel's configuration ends SIGNOFF PASS too, with every row met and its four planted faults caught. Each block's shortest bench was also run at the crossings of the specification's ranges, outside CI (design note on the crossings).
+The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin on the extraction with its CMFB amplifier and the buffer as its load.
 
-The figures of the real-number model `model/rxfe_model.sv` (model, fitted at each corner to the channel with the core extracted), the trim logic's testbenches (RTL in Icarus) and its flow (routed netlist in OpenROAD) come from the same sign-off run.
+The figures of the real-number model `model/rxfe_model.sv` (model, fitted at each corner to the channel), the trim logic's testbenches (RTL in Icarus) and its flow (routed netlist in OpenROAD) come from the same run.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Model bandwidth against the transistors at the same corner | at most 10% | 0.54 to 0.96% |
+| Model bandwidth against the transistors' own measure at the same corner | at most 10% | 0.33 to 1.81% |
+| Model transimpedance against the transistors | within 0.5 dB | within 0.0001 dB |
+| Model output noise to 10 GHz against `onoise_total` | within 10% | 0.65 to 0.82% |
 | Model transimpedance at 1 MHz | at least 66 dBOhm | 70.3 dBOhm at ss_hot_rlow |
-| Failed checks of the trim logic's testbench around the model, 749 cases | 0 | 0 |
+| Failed checks of the trim logic's testbench around the model, every clock edge checked | 0 of at least 749 cases | 0 of 749 |
 | Unknown outputs of `trim_sar` after reset, 401 resets | 0 | 0 |
-| Routing, DRC and antenna violations of the routed `trim_sar` | 0 | 0 |
-| Worst setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | 6.407 ns and 0.178 ns |
+| Routing, DRC (router and the kit's KLayout deck), antenna, slew, capacitance and fanout violations of the routed `trim_sar` | 0 | 0 |
+| Worst setup and hold slack, slow and fast corners with a 5% derate | at least 0 ns | 6.398 ns (slow) and 0.178 ns (fast) |
+| Port slack with the budgets moved by the clock tree's latency | at least 0 ns | 6.503 ns setup, 0.334 ns hold |
 
-The datasheet (`doc/datasheet.md`) gives every row with its limit, worst figure, corner, source and run, the model's parameters at each corner, the untrimmed offset at each corner, the long PRBS eyes of the model, the run time of each bench, and plots of the main curves. The long eyes, 32768 bits of PRBS7 and PRBS15 at every corner with the model's noise on, have no bit error (record of long eyes, `doc/eyes.md`).
+The long eyes of the model, 32768 bits of PRBS7 and PRBS15 at every corner with the model's noise on, have no bit error (record of long eyes, `doc/eyes.md`).
 
-The loop does not reach two of its own design targets, though every row it serves holds. Its integrator's DC gain is 44 to 45 dB (38 dB at ff, 1.71 V, 85 C) against 46 dB, and it adds about 72 nA rms of input noise at tt against a budget of 30 nA (design note on the average loop).
+## Open points
 
-Wall time of one run of each bench at tt with the core extracted, eight benches at a time on an 8-core machine (`signoff sim signoff/rxfe.toml BENCH --corner tt --samples 0 -j 8`): `ac`, `noise` and `light` 2 s, `loops`, `power` and `startup_slow` 5 s, `dac` 8 s, `startup` 14 s, `acquire` 39 s, `trim` 59 s, `latch` 72 s, `trim_late` 73 s and `link` 282 s.
+- The input switch costs 12 to 13% of the bandwidth over the corners against its own target of 5%, after six recorded designs (design note on input blanking). Its series resistance adds straight to the TIA's input impedance, which the pad's 300 fF sees. Every specification row holds, with 699 MHz at the worst corner.
+- The average loop's input resistors and its integrator's pair put a pole near 1.6 MHz, so under 50 uA of light its margin falls to 68 deg and the transimpedance rises by up to 2.3 dB near 0.9 MHz. In the dark its clamp lets the sink carry a few hundred nA (about 1.9 uA at ff_hot), which moves the dark output when `blank` falls. The rows that would judge both are not built yet, and both stand on the pending list.
+- The loop's integrator DC gain is 44 to 45 dB (38 dB at ff, 1.71 V, 85 C) against 46 dB, and it adds about 72 nA rms of input noise at tt against a budget of 30 nA (design note on the average loop).
 
 ## Building and testing
 
@@ -125,4 +131,4 @@ The datasheet's plots and its figure table are made from a sign-off run of the c
 
 `make netlists` writes every leaf's simulation netlist (with its estimated wire capacitance) to `build/sim/` and its LVS netlist to `build/lvs/`. The PRBS7 photocurrent in `tests/cases/` is generated by `tests/cases/make_prbs7.py`, and `make cases` checks that the committed copy is current.
 
-`.ci/run` took 1190 s (20 minutes) of wall time on an 8-core machine, with an empty HOME on a clean clone (2026-12-22). The channel's specification check took 1086 s of it and its four faults 74 s. The longest bench is `link`, 221 s a run at ss_hot with the core extracted, because the extracted core has one device a finger.
+`.ci/run` took about 24 minutes of wall time on an 8-core machine with an empty HOME on a clean clone of commit b0caaf4203. The channel's specification check took 1203 s of it and its seven faults 142 s. The longest bench is `link`, several minutes a run with the core extracted, because the extracted core has one device a finger.
