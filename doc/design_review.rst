@@ -7,7 +7,7 @@ the kit's model files and no simulation. A second review of the plan followed wi
 three more cases (S1 to S3). The average-photocurrent loop added to mend S1 had a review
 of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Once
 every row was met, a review of the channel as the front end of a real link found the cases
-F1 to F14. Each finding below keeps its failing case, how serious it was, what was changed,
+F1 to F13. Each finding below keeps its failing case, how serious it was, what was changed,
 and the bench, row or planted fault that now shows it. No requirement was eased.
 
 .. list-table::
@@ -247,6 +247,22 @@ and the bench, row or planted fault that now shows it. No requirement was eased.
      - ``link`` with its light on from the start of the supply ramp (row
        ``link_offset``), and ``trim_light`` with PRBS7 of 20 uA peak to peak throughout
        the search at every corner (row ``light_search_offset``).
+   * - F2
+     - The average loop's input resistors with its integrator's pair put a pole at
+       1.57 MHz. At tt its margin is 80.8 deg at 10 uA but 68.1 deg at 50 uA, and the
+       transimpedance rises by 1.1 dB near 0.67 MHz at 10 uA and 2.3 dB near 0.89 MHz at
+       50 uA, which no row sees.
+     - serious
+     - Not yet made. Smaller input resistors move the pole above the loop's unity gain.
+     - Open, on the pending list as ``dc_loop_under_light``.
+   * - F3
+     - The clamp lets the sink carry about 0.44 uA in the dark at tt and 1.9 uA at
+       ff_hot, so the dark output moves by 2 mV and 7.7 mV when ``blank`` falls, and
+       ``acquire`` takes its band about the run's own end, so removing the clamp passes.
+     - serious
+     - Not yet made. The clamp's point and the integrator's range are to keep the sink
+       off in the dark at every corner.
+     - Open, on the pending list as ``dc_loop_in_the_dark``.
    * - F4
      - A dead half-step cell left the search within one step instead of half, and every
        row passed (code error at most 1, offset under 12 mV).
