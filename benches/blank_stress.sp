@@ -17,11 +17,13 @@ xdut src iref vdig 0 0 0 0 0 dblank cmp outp outn vdd vdig 0 bench_channel
 .save v(outp) v(outn) v(vdd) v(xdut.pd) v(xdut.xchannel.tia_in) v(xdut.blank)
 .save v(xdut.xchannel.xchannel.xblank.gate) v(xdut.xchannel.xchannel.xblank.kick)
 .save v(xdut.xchannel.xchannel.xblank.blank_n) v(xdut.xchannel.xchannel.xblank.dump)
-.save v(xdut.xchannel.xchannel.xblank.head)
+.save v(xdut.xchannel.xchannel.xblank.head) v(xdut.xchannel.xchannel.xblank.late)
+.save v(xdut.xchannel.xchannel.xblank.nor_mid)
 .save v(xdut.xchannel.xchannel.dummy_pad) v(xdut.xchannel.dummy_in)
 .save v(xdut.xchannel.xchannel.xblank_dummy.gate) v(xdut.xchannel.xchannel.xblank_dummy.kick)
 .save v(xdut.xchannel.xchannel.xblank_dummy.blank_n) v(xdut.xchannel.xchannel.xblank_dummy.dump)
-.save v(xdut.xchannel.xchannel.xblank_dummy.head)
+.save v(xdut.xchannel.xchannel.xblank_dummy.head) v(xdut.xchannel.xchannel.xblank_dummy.late)
+.save v(xdut.xchannel.xchannel.xblank_dummy.nor_mid)
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,6 +46,8 @@ foreach light 0 50u
   let main_blank_n = v(xdut.xchannel.xchannel.xblank.blank_n)
   let main_dump = v(xdut.xchannel.xchannel.xblank.dump)
   let main_head = v(xdut.xchannel.xchannel.xblank.head)
+  let main_late = v(xdut.xchannel.xchannel.xblank.late)
+  let main_nor_mid = v(xdut.xchannel.xchannel.xblank.nor_mid)
   let dummy_pad = v(xdut.xchannel.xchannel.dummy_pad)
   let dummy_tia = v(xdut.xchannel.dummy_in)
   let dummy_blank = ground
@@ -54,9 +58,12 @@ foreach light 0 50u
   let dummy_blank_n = v(xdut.xchannel.xchannel.xblank_dummy.blank_n)
   let dummy_dump = v(xdut.xchannel.xchannel.xblank_dummy.dump)
   let dummy_head = v(xdut.xchannel.xchannel.xblank_dummy.head)
+  let dummy_late = v(xdut.xchannel.xchannel.xblank_dummy.late)
+  let dummy_nor_mid = v(xdut.xchannel.xchannel.xblank_dummy.nor_mid)
   wrdata stress_$light out_diff main_pad main_tia main_blank main_vdd main_vss main_gate
-  + main_kick main_blank_n main_dump main_head dummy_pad dummy_tia dummy_blank dummy_vdd
-  + dummy_vss dummy_gate dummy_kick dummy_blank_n dummy_dump dummy_head
+  + main_kick main_blank_n main_dump main_head main_late main_nor_mid dummy_pad dummy_tia
+  + dummy_blank dummy_vdd dummy_vss dummy_gate dummy_kick dummy_blank_n dummy_dump dummy_head
+  + dummy_late dummy_nor_mid
 end
 .endc
 .end

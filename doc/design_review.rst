@@ -7,8 +7,9 @@ the kit's model files and no simulation. A second review of the plan followed wi
 three more cases (S1 to S3). The average-photocurrent loop added to mend S1 had a review
 of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Once
 every row was met, a review of the channel as the front end of a real link found the cases
-F1 to F13. Each finding below keeps its failing case, how serious it was, what was changed,
-and the bench, row or planted fault that now shows it. No requirement was eased.
+F1 to F13, and a check of device stress in normal use found F14. Each finding below keeps
+its failing case, how serious it was, what was changed, and the bench, row or planted
+fault that now shows it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +341,9 @@ and the bench, row or planted fault that now shows it. No requirement was eased.
      - The trim logic's testbenches are in ``rtl/tb/``, and the model, its fit, its
        decks and its own testbenches in ``model/``.
      - The project's overview names each folder.
+   * - F14
+     - Raising ``blank`` with the supply up took MK's gate below ground while MH lifted
+       its drain: 2.37 to 2.72 V against 1.95 V.
+     - serious
+     - A NOR one-shot drives MK's gate from rail to rail.
+     - The row ``blank_oxide``.

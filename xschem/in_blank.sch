@@ -38,14 +38,16 @@ C {lab_pin.sym} 520 -440 0 1 {name=l13 lab=vss}
 T {pulls the gate to vss within 2 ns of blank falling,
 so the switch closes at once and no RC tail follows} 560 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -280 0 0 {name=CK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -310 0 1 {name=l14 lab=kick}
-C {lab_pin.sym} 500 -250 0 1 {name=l15 lab=blank_n}
-T {about 50 fF, bottom plate on the driven blank_n} 560 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 -120 0 0 {name=RK L=184 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -150 0 1 {name=l16 lab=kick}
-C {lab_pin.sym} 500 -90 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 500 -310 0 1 {name=l14 lab=late}
+C {lab_pin.sym} 500 -250 0 1 {name=l15 lab=vss}
+T {about 50 fF, bottom plate on vss} 560 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -120 0 0 {name=RK L=92 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -150 0 1 {name=l16 lab=late}
+C {lab_pin.sym} 500 -90 0 1 {name=l17 lab=blank_n}
 C {lab_pin.sym} 480 -120 0 0 {name=l18 lab=vss}
-T {200 kOhm with CK: a 10 ns pulse on kick} 560 -140 0 0 0.2 0.2 {}
+T {100 kOhm with CK: late crosses the NOR's
+trip about 4 ns after blank falls, once MK
+has the gate within a millivolt of vss} 560 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 40 0 0 {name=MH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 10 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 480 40 0 0 {name=l20 lab=blank_n}
@@ -110,3 +112,31 @@ C {lab_pin.sym} 1520 390 0 1 {name=l54 lab=vss}
 C {capa.sym} 1660 360 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire capacitance" lvs_ignore=open}
 C {lab_pin.sym} 1660 330 0 1 {name=l55 lab=head}
 C {lab_pin.sym} 1660 390 0 1 {name=l56 lab=vss}
+T {Kick one-shot} 1700 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -440 0 0 {name=MPK L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -470 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1680 -440 0 0 {name=l58 lab=blank}
+C {lab_pin.sym} 1720 -410 0 1 {name=l59 lab=nor_mid}
+C {lab_pin.sym} 1720 -440 0 1 {name=l60 lab=vdd}
+T {kick = blank nor late: high from blank falling
+until late crosses, so it swings rail to rail} 1760 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -320 0 0 {name=MPL L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -350 0 1 {name=l61 lab=nor_mid}
+C {lab_pin.sym} 1680 -320 0 0 {name=l62 lab=late}
+C {lab_pin.sym} 1720 -290 0 1 {name=l63 lab=kick}
+C {lab_pin.sym} 1720 -320 0 1 {name=l64 lab=vdd}
+T {series pair at twice the NMOS width} 1760 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -180 0 0 {name=MNK L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -210 0 1 {name=l65 lab=kick}
+C {lab_pin.sym} 1680 -180 0 0 {name=l66 lab=blank}
+C {lab_pin.sym} 1720 -150 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1720 -180 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -180 0 0 {name=MNL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -210 0 1 {name=l69 lab=kick}
+C {lab_pin.sym} 1880 -180 0 0 {name=l70 lab=late}
+C {lab_pin.sym} 1920 -150 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1920 -180 0 1 {name=l72 lab=vss}
+T {hold kick at vss in operation} 1960 -200 0 0 0.2 0.2 {}
+C {capa.sym} 1800 360 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire capacitance" lvs_ignore=open}
+C {lab_pin.sym} 1800 330 0 1 {name=l73 lab=late}
+C {lab_pin.sym} 1800 390 0 1 {name=l74 lab=vss}

@@ -78,6 +78,7 @@ The project's own rows:
 | Smallest tail after the 1 us ramp, of typical | at least 50% | 99.7% | 67.3%, ss_cold |
 | End of the 1 us ramp against the operating point | at most 2 mV | 0.009 mV | 0.022 mV, ss_cold |
 | Smallest tail after a 1 ms ramp, of typical | at least 50% | 99.7% | 67.3%, ss_cold |
+| Largest voltage across a thin oxide of the input switch as `blank` rises and falls with the supply up | at most 1.95 V | 1.85 V | 1.94 V, ff_cold |
 
 The drawn core alone (`signoff run signoff/ch_core.toml`) ends SIGNOFF PASS: no DRC error in either deck, an LVS match, 4384 um^2, and its TIA stage's loop margin on the extraction with its CMFB amplifier and the buffer as its load.
 

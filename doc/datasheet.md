@@ -33,7 +33,7 @@ The Cherry-Hooper core above is drawn by `layout/ch_core.tcl` with the kit's dev
 
 After `rst_n` rises, `trim_sar` holds `blank` high and the DAC at code 8 with `half` on for 96 cycles (1.23 us), so the channel has settled from power-up before anything is read. It then decides bits 3 to 0 in three cycles each. A decision keeps the trial bit when the latch says the output is still positive, because a higher code lowers the output. `half` drops after the last bit, which leaves the output within half a step of zero, and two cycles later `done` rises and `blank` falls. The whole search takes 110 cycles (1.41 us). An offset beyond the DAC's reach ends at code 0 or 15.
 
-While `blank` is high the input switch (`in_blank`) opens between the pad and the main TIA's input and steers the pad to a dump node held near the TIA's trip point, so the search sees the dark offset whatever light is present. The DAC and the average loop sit on the TIA's side of the switch. When `done` rises the switch closes, and the pad's charge disturbs the output for about 3 ns. The output is back within 2 mV inside two clock cycles at every corner (design note on input blanking). Once light reaches the TIA, the average loop integrates the output and sinks the mean photocurrent from the TIA's input (0 to 50 uA at every corner, more at most), so the ones and zeros sit either side of zero differential. The loop sets the channel's low cutoff between 100 and 250 kHz. In the dark a negative residual offset leaves the loop on its clamp, so no windup builds up however long the dark lasts.
+While `blank` is high the input switch (`in_blank`) opens between the pad and the main TIA's input and steers the pad to a dump node held near the TIA's trip point, so the search sees the dark offset whatever light is present. The DAC and the average loop sit on the TIA's side of the switch. When `done` rises the switch closes, and the pad's charge disturbs the output for about 3 ns. The output is back within 2 mV inside two clock cycles at every corner (design note on input blanking). A reset in operation raises `blank` with the supply up, and at either edge of `blank` no thin oxide of the switch sees more than 1.95 V (row `blank_oxide`). Once light reaches the TIA, the average loop integrates the output and sinks the mean photocurrent from the TIA's input (0 to 50 uA at every corner, more at most), so the ones and zeros sit either side of zero differential. The loop sets the channel's low cutoff between 100 and 250 kHz. In the dark a negative residual offset leaves the loop on its clamp, so no windup builds up however long the dark lasts.
 
 ## Conditions
 

@@ -22,7 +22,8 @@ The dummy TIA gets a second `in_blank` with `blank` tied to `vss`, between `dumm
 | Series switch | MS, `pfet_01v8_lvt` | W = 200, L = 0.35 µm, 40 fingers | 42 Ω at tt, 66 Ω at ss_cold |
 | Switch well | MS's own n-well on `pad`, DW | 27.3 × 5.4 µm | no body effect, and no source junction |
 | Gate resistor | RG, `res_high_po_0p35` | 200 kΩ | the gate follows the channel above about 1 MHz |
-| Gate kick | MK, CK, RK | W = 6 µm, about 50 fF, 200 kΩ | pulls the gate to `vss` within 2 ns of `blank` falling |
+| Gate kick | MK, `nfet_01v8` | W = 6 µm | pulls the gate to `vss` within 2 ns of `blank` falling |
+| Kick one-shot | NOR of `blank` and `late` (MPK, MPL, MNK, MNL), with RK and CK | 100 kΩ, about 50 fF | drives MK's gate from `vss` to `vdd` for 3 to 6 ns after `blank` falls |
 | Gate hold | MH, `pfet_01v8` | W = 1 µm | holds the gate at `vdd` while `blank` is high |
 | Dump switch | MD, `pfet_01v8_lvt` | W = 12, L = 0.35 µm | 1.6 kΩ at ss_cold, pad on its shared drains |
 | Dump replica | MRP, MRN, header MRH | a quarter of the TIA's inverter, 250 µA | `dump` sits near the TIA's trip point |
@@ -32,7 +33,7 @@ The pad sits at the TIA's trip point, 0.94 V at ss_cold to 1.13 V at ff_hot. An 
 
 With its gate tied to a driven node, MS's gate capacitance (0.56 pF at W = 200 µm) would load `pad` and `tia` directly. A 40 µm switch driven that way already lost 39 to 47% of bandwidth. So the gate is fed through 200 kΩ and floats at signal frequencies, where its capacitance only couples `pad` to `tia`. A larger resistor adds more of its own capacitance than it saves in noise (1 MΩ cost another 1.7% of bandwidth and 0.5% of noise at ss_hot), and 100 kΩ adds its noise current.
 
-A 200 kΩ gate is slow (150 ns), so two devices drive it at the edges. When `blank` falls, `blank_n` rises through CK onto MK's gate, and MK pulls the switch gate to `vss` in about 2 ns and releases it about 10 ns later. While `blank` is high, MH holds the gate at `vdd`, so the gate's coupling from pad to tia is shorted to a supply during the search.
+A 200 kΩ gate is slow (150 ns), so two devices drive it at the edges. When `blank` falls, a one-shot raises MK's gate (`kick`) to `vdd`, and MK pulls the switch gate to `vss` in about 2 ns. The one-shot is a NOR of `blank` and `late`, a copy of `blank_n` delayed by RK and CK, so `kick` stays high until `late` crosses the NOR's trip 3 to 6 ns later, when the switch gate is within a millivolt of `vss`. Every node of the gate drive swings between the rails, so a rise or fall of `blank` with the supply up puts at most the supply and the edges' overshoot across any thin oxide of the cell, 1.94 V at ff_cold against the row `blank_oxide`'s 1.95 V (design note on the oxide stress of the gate kick). While `blank` is high, MH holds the gate at `vdd`, so the gate's coupling from pad to tia is shorted to a supply during the search.
 
 The dump node has to sit close to the TIA's input, because the pad's 300 fF returns its charge to the TIA when the switch closes again. A replica inverter with its input and output tied, a quarter of the TIA's devices, sits at the same trip point at every corner. It is switched on by its PMOS header only while `blank` is high, so in operation `dump` falls towards `vss` and MD stays firmly off. With 10 µA of light the pad sits about 17 mV below `tia_in` at tt just before the switch closes, about 5 fC on 310 fF.
 
@@ -61,14 +62,14 @@ When `blank` falls the switch closes within 2 ns. The gate's fall injects about 
 
 | Corner | Before `done` | Lowest, time | At 5 ns | At 10 ns | At 50 ns | Within 2 mV | Within 1 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 1.7 mV | −404 mV, 1.2 ns | 43.8 mV | 46.6 mV | 48.2 mV | 6.7 ns | 15.4 ns |
-| ss_cold | 2.2 mV | −290 mV, 1.6 ns | 47.0 mV | 48.2 mV | 50.4 mV | 11.8 ns | 18.9 ns |
-| ss_hot | 2.0 mV | −418 mV, 1.3 ns | 45.7 mV | 53.8 mV | 55.2 mV | 7.4 ns | 17.5 ns |
-| ff_cold | 1.5 mV | −363 mV, 1.1 ns | 38.5 mV | 39.6 mV | 41.2 mV | 8.3 ns | 13.4 ns |
-| ff_hot | 1.0 mV | −472 mV, 0.9 ns | 33.5 mV | 39.3 mV | 40.5 mV | 6.5 ns | 11.5 ns |
-| ss_hot_rlow | 1.2 mV | −414 mV, 1.1 ns | 29.7 mV | 32.4 mV | 33.3 mV | 5.6 ns | 8.8 ns |
+| tt | 1.7 mV | −402 mV, 1.1 ns | 34.3 mV | 47.2 mV | 48.3 mV | 6.4 ns | 10.7 ns |
+| ss_cold | 2.2 mV | −288 mV, 1.5 ns | 46.6 mV | 48.7 mV | 50.4 mV | 8.1 ns | 16.2 ns |
+| ss_hot | 2.0 mV | −417 mV, 1.2 ns | 49.2 mV | 54.1 mV | 55.3 mV | 7.2 ns | 11.8 ns |
+| ff_cold | 1.5 mV | −362 mV, 1.0 ns | 38.9 mV | 40.1 mV | 41.2 mV | 5.4 ns | 10.4 ns |
+| ff_hot | 1.0 mV | −472 mV, 0.7 ns | 37.9 mV | 39.8 mV | 40.4 mV | 5.4 ns | 7.4 ns |
+| ss_hot_rlow | 1.2 mV | −414 mV, 0.9 ns | 32.8 mV | 32.9 mV | 33.3 mV | 4.6 ns | 5.9 ns |
 
-Every corner recovers within 12 ns to 2 mV and within 19 ns to 1 mV, inside two clock cycles (25.7 ns). The negative spike lasts about 3 ns, and the average loop integrates it to nothing measurable.
+Every corner recovers within 8.1 ns to 2 mV and within 16.2 ns to 1 mV, inside two clock cycles (25.7 ns). The negative spike lasts about 3 ns, and the average loop integrates it to nothing measurable. The kick ends about 4 ns after `done` (6 ns at ss_cold), and the dip that its end couples into the TIA sets the 2 mV figure at ss_cold.
 
 ## Trim under light
 
@@ -113,7 +114,7 @@ A switch inside the TIA's loop, with the feedback resistor returning to the pad 
 
 ## Failures on the way
 
-The first cut left the gate to discharge through RG alone after a short kick, from about 0.27 V. Its 76 ns tail injected about 1.4 µA through the gate capacitance, and the output in `link` crept up by 8 mV over 200 ns after `done`. A longer kick (about 50 fF and 200 kΩ) and a wider MK take the gate to `vss` in 2 ns.
+The first cut left the gate to discharge through RG alone after a short kick, from about 0.27 V. Its 76 ns tail injected about 1.4 µA through the gate capacitance, and the output in `link` crept up by 8 mV over 200 ns after `done`. A longer kick and a wider MK take the gate to `vss` in 2 ns.
 
 The replica was first switched by an NMOS footer. In operation its PMOS then pulled `dump` to within 0.05 V of `vdd`, and MD, with its gate at `vdd`, leaked 12.5 nA into the pad at ss_hot. The PMOS header lets `dump` fall instead.
 
