@@ -7,9 +7,10 @@ the kit's model files and no simulation. A second review of the plan followed wi
 three more cases (S1 to S3). The average-photocurrent loop added to mend S1 had a review
 of its own (L1 to L6), and a review of the built channel found the cases C1 to C10. Once
 every row was met, a review of the channel as the front end of a real link found the cases
-F1 to F13, and a check of device stress in normal use found F14. Each finding below keeps
-its failing case, how serious it was, what was changed, and the bench, row or planted
-fault that now shows it. No requirement was eased.
+F1 to F13, a check of device stress in normal use found F14, and a reading of the results
+against the pending list found F15. Each finding below keeps its failing case, how serious
+it was, what was changed, and the bench, row or planted fault that now shows it. No
+requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +348,9 @@ fault that now shows it. No requirement was eased.
      - serious
      - A NOR one-shot drives MK's gate from rail to rail.
      - The row ``blank_oxide``.
+   * - F15
+     - Peaking and the trimmed offset were given as met, but both fail once the average
+       loop acts, under light and in the dark after the search.
+     - serious
+     - The README, datasheet and pending list say so.
+     - Pending ``dc_loop_under_light`` and ``dc_loop_in_the_dark``.

@@ -41,7 +41,7 @@ The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-le
 |---|---|---|---|
 | Transimpedance at 1 MHz | at least 66 dBOhm | 73.6 dBOhm | 70.3 dBOhm, ss_hot_rlow |
 | -3 dB bandwidth | at least 400 MHz | 843 MHz | 699 MHz, ss_hot |
-| Peaking | at most 1 dB | 0.00 dB | 0.05 dB, ss_cold |
+| Peaking | at most 1 dB | 0.00 dB | 0.05 dB in the dark, ss_cold. Under 10 to 50 uA of light, the average loop's rise near 0.7 MHz (1.1 to 2.3 dB at tt) fails the 1 dB. |
 | Input noise, 1 kHz to 500 MHz (.noise, worse of dark and 10 uA of light) | at most 1 uA rms | 0.143 uA | 0.173 uA, ss_hot_rlow |
 | Deterministic jitter at zero differential, two PRBS7 periods | at most 0.2 UI | 0.009 UI | 0.012 UI, ff_hot |
 | Bit errors at zero differential, whole channel with the trim, the input switch and the average loop acting | 0 | 0 | 0 at every corner |
@@ -49,7 +49,7 @@ The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-le
 | TIA loop phase margin | at least 60 deg | 80.0 deg | 73.7 deg, ss_cold |
 | Cherry-Hooper loop phase margin | at least 60 deg | 82.2 deg | 81.8 deg, ss_hot |
 | Settling after a 1 us supply ramp | at most 1000 ns | 88.5 ns | 100.5 ns, ss_hot |
-| Offset after trim, 12 samples | at most 12 mV | | 3.9 mV, ss_cold |
+| Offset after trim, 12 samples | at most 12 mV | | 3.9 mV with `blank` high, ss_cold. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV. |
 | DAC step at the output, 12 samples | at most 8 mV | | 7.1 mV, ss_hot |
 | Untrimmed offset, mean and 3 sigma of 12 samples (reported) | | -29.3 to +26.3 mV | -29.6 mV, ff_hot |
 | Power | at most 20 mW at typical | 7.91 mW | |
@@ -101,7 +101,7 @@ The long eyes of the model, 32768 bits of PRBS7 and PRBS15 at every corner with 
 ## Open points
 
 - The input switch costs 12 to 13% of the bandwidth over the corners against its own target of 5%, after six recorded designs (design note on input blanking). Its series resistance adds straight to the TIA's input impedance, which the pad's 300 fF sees. Every specification row holds, with 699 MHz at the worst corner.
-- The average loop's input resistors and its integrator's pair put a pole near 1.6 MHz, so under 50 uA of light its margin falls to 68 deg and the transimpedance rises by up to 2.3 dB near 0.9 MHz. In the dark its clamp lets the sink carry a few hundred nA (about 1.9 uA at ff_hot), which moves the dark output when `blank` falls. The rows that would judge both are not built yet, and both stand on the pending list.
+- The average loop's input resistors and its integrator's pair put a pole near 1.6 MHz, so under 50 uA of light its margin falls to 68 deg, and under 10 to 50 uA the transimpedance rises by 1.1 to 2.3 dB near 0.7 MHz. Under light the channel therefore fails the specification's peaking of at most 1 dB. In the dark the loop's clamp lets the sink carry a few hundred nA (about 1.9 uA at ff_hot), which moves the dark output by up to 7.7 mV at ff_hot when `blank` falls, so the dark offset after the search fails the specification's 12 mV at ff_hot in some samples. The rows that would judge both are not built yet, and both stand on the pending list.
 - The loop's integrator DC gain is 44 to 45 dB (38 dB at ff, 1.71 V, 85 C) against 46 dB, and it adds about 72 nA rms of input noise at tt against a budget of 30 nA (design note on the average loop).
 
 ## Building and testing

@@ -147,6 +147,8 @@ Wall time of the benches in the run of ch_core, from the file times of each run'
 | core | 5 | 4.3 | 1.0 | tt |
 <!-- figures:end -->
 
+In the figure table the `peaking` row is taken in the dark, and under light the specification's peaking of at most 1 dB fails (the average loop's rise of 1.1 to 2.3 dB near 0.7 MHz at tt under 10 to 50 uA), as on the pending list.
+
 ## Offset before trim
 
 The untrimmed offset is the mean output at code 7 with `half` off and code 8 with `half` on, the one pair of settings where the DAC's currents cancel. The table gives the mean and the mean less and plus three sigma (sample standard deviation) of the 12 fixed-seed mismatch samples at each corner, with the core extracted, from the sign-off run named under the figure table.
@@ -161,7 +163,7 @@ The untrimmed offset is the mean output at code 7 with `half` off and code 8 wit
 | ff_hot | 12 | -1.8 | -29.6 | +26.0 | -20.5 to +9.1 |
 <!-- offset:end -->
 
-Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). How far the search leaves each sample from zero is the row `offset_trimmed`, and how far from its own best code on its staircase the row `search_code`.
+Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). How far the search leaves each sample from zero is the row `offset_trimmed`, and how far from its own best code on its staircase the row `search_code`. The trimmed offset, 3.9 mV at worst, is taken with `blank` high. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV.
 
 ## Model
 
