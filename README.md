@@ -35,7 +35,7 @@ Light adds current in one direction only, so with the offset trimmed to zero in 
 
 ## Results
 
-The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-level figure below comes from the channel with that core put back as its C-only extraction (with 44 fF of the Gm pair's p-well junction that the extraction leaves out), while the other blocks, the input switch among them, run from their schematics with estimated wire loads. The figures come from `.ci/run` on a clean clone of commit b0caaf4203 with an empty HOME on 2026-12-22 (`signoff run signoff/rxfe.toml`, its `spec/values.csv`), which ended SIGNOFF PASS with all 47 rows met and its seven planted faults caught, and SIGNOFF PASS for the drawn core. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners. The datasheet's generated table gives every row with its limit, worst figure, corner and source.
+The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-level figure below comes from the channel with that core put back as its C-only extraction (with 44 fF of the Gm pair's p-well junction that the extraction leaves out), while the other blocks, the input switch among them, run from their schematics with estimated wire loads. The figures come from `.ci/run` on a clean clone of commit c6dca898b1 with an empty HOME on 2026-12-23 (`signoff run signoff/rxfe.toml`, its `spec/values.csv`), which ended SIGNOFF PASS with all 48 rows met and its seven planted faults caught, and SIGNOFF PASS for the drawn core. Typical is tt, 1.8 V, 27 C. The worst is taken over the five corners of the specification and the project's own corner `ss_hot_rlow` (ss, 1.71 V, 85 C, poly and MIM low). Rows with mismatch give the worst of 12 fixed-seed samples at each of the five corners. The datasheet's generated table gives every row with its limit, worst figure, corner and source.
 
 | Figure | Specification | At tt | Worst, corner |
 |---|---|---|---|
@@ -49,9 +49,9 @@ The Cherry-Hooper core is drawn by `layout/ch_core.tcl`, and every transistor-le
 | TIA loop phase margin | at least 60 deg | 80.0 deg | 73.7 deg, ss_cold |
 | Cherry-Hooper loop phase margin | at least 60 deg | 82.2 deg | 81.8 deg, ss_hot |
 | Settling after a 1 us supply ramp | at most 1000 ns | 88.5 ns | 100.5 ns, ss_hot |
-| Offset after trim, 12 samples | at most 12 mV | | 3.9 mV with `blank` high, ss_cold. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV. |
-| DAC step at the output, 12 samples | at most 8 mV | | 7.1 mV, ss_hot |
-| Untrimmed offset, mean and 3 sigma of 12 samples (reported) | | -29.3 to +26.3 mV | -29.6 mV, ff_hot |
+| Offset after trim, 12 samples | at most 12 mV | | 3.6 mV with `blank` high, ss_hot. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV. |
+| DAC step at the output, 12 samples | at most 8 mV | | 6.7 mV, ss_hot |
+| Untrimmed offset, mean and 3 sigma of 12 samples (reported) | | -31.9 to +28.2 mV | -32.0 mV, ff_cold |
 | Power | at most 20 mW at typical | 7.91 mW | |
 
 The project's own rows:
@@ -64,14 +64,14 @@ The project's own rows:
 | Low cutoff with 10 uA of light | 100 to 250 kHz | 150 kHz | 114 kHz, ss_hot_rlow; 192 kHz, ff_cold |
 | Average loop phase margin at 10 uA | at least 60 deg | 80.8 deg | 79.5 deg, ss_cold |
 | Dummy TIA loop phase margin | at least 60 deg | 79.4 deg | 72.6 deg, ss_hot_rlow |
-| Output mean under 10 uA of steady light, 12 samples | at most 12 mV | | 4.1 mV, ff_hot |
+| Output mean under 10 uA of steady light, 12 samples | at most 12 mV | | 3.3 mV, ss_hot |
 | Output mean under 50 uA, 100 mV below the supply | at most 2 mV | 0.71 mV | 0.98 mV, ss_hot |
 | Acquisition after 20 us of dark, code one step off | at most 6 us | 3.7 us | 4.6 us, ss_hot_rlow |
 | Searched code from the sample's best code, 12 samples | at most 1 code | 1 | 1 |
 | Half-step cell's shift, share of the step | 0.4 to 0.6 | 0.481 | 0.479, ss_cold |
-| Smallest DAC step, 12 samples | at least 1 mV | | 2.5 mV, ss_cold |
-| Latch offset sigma in the channel, 12 samples | at most 2 mV | | 1.08 mV, ff_hot |
-| Latch mean offset in the channel, 12 samples | within 1 mV | | -0.26 mV, ff_cold |
+| Smallest DAC step, 12 samples | at least 1 mV | | 3.1 mV, ss_cold |
+| Latch offset sigma in the channel, 12 samples | at most 2 mV | | 1.03 mV, ff_hot |
+| Latch mean offset in the channel, 12 samples | within 1 mV | | 0.29 mV, ss_hot |
 | Offset after trim in the link bench (+15 mV before trim, light on from power-up) | at most 12 mV | 1.70 mV | 2.17 mV, ss_cold |
 | Offset after trim with PRBS7 of 20 uA peak to peak throughout the search | at most 12 mV | 0.53 mV | 0.65 mV, ff_cold |
 | Offset after trim with `iref` late (-15 mV before trim) | at most 12 mV | 1.38 mV | 1.55 mV, ss_hot |
@@ -132,4 +132,4 @@ The datasheet's plots and its figure table are made from a sign-off run of the c
 
 `make netlists` writes every leaf's simulation netlist (with its estimated wire capacitance) to `build/sim/` and its LVS netlist to `build/lvs/`. The PRBS7 photocurrent in `tests/cases/` is generated by `tests/cases/make_prbs7.py`, and `make cases` checks that the committed copy is current.
 
-`.ci/run` took about 24 minutes of wall time on an 8-core machine with an empty HOME on a clean clone of commit b0caaf4203. The channel's specification check took 1203 s of it and its seven faults 142 s. The longest bench is `link`, several minutes a run with the core extracted, because the extracted core has one device a finger.
+`.ci/run` took about 61 minutes of wall time on an 8-core machine with an empty HOME on a clean clone of commit c6dca898b1. The channel's specification check took 3413 s of it and its seven faults 218 s. An earlier run of commit b0caaf4203 on another 8-core machine took 24 minutes. Its single runs were two to three times shorter, while on one machine the `trim` bench at tt takes the same time with the input switch's earlier gate drive as with the present one (57 and 58 s). The longest bench is `link`, several minutes a run with the core extracted, because the extracted core has one device a finger.

@@ -67,21 +67,21 @@ The run times after the table are wall times of single runs, eight at a time on 
 | Row | What it is | Limit | Worst | Where | Samples | Source | Status | Run |
 |---|---|---|---|---|---|---|---|---|
 | `transimpedance` | differential output over photocurrent, at 1 MHz, extracted | at least 66 dBohm | 70.29 dBohm | ss_hot_rlow |  | extracted core | met | rxfe |
-| `bandwidth` | -3 dB frequency of the transimpedance, extracted | at least 400 MHz | 699.5 MHz | ss_hot |  | extracted core | met | rxfe |
-| `peaking` | largest rise of the transimpedance above its 1 MHz value, extracted | at most 1 dB | 0.0463 dB | ss_cold |  | extracted core | met | rxfe |
+| `bandwidth` | -3 dB frequency of the transimpedance, extracted | at least 400 MHz | 699.4 MHz | ss_hot |  | extracted core | met | rxfe |
+| `peaking` | largest rise of the transimpedance above its 1 MHz value, extracted | at most 1 dB | 0.04632 dB | ss_cold |  | extracted core | met | rxfe |
 | `noise` | input-referred noise current from .noise, integrated from 1 kHz to 500 MHz, extracted | at most 1 uA | 0.1725 uA | ss_hot_rlow |  | extracted core | met | rxfe |
-| `jitter` | deterministic jitter over two PRBS7 periods at 622.08 Mb/s, 20 uA peak to peak | at most 0.2 UI | 0.01246 UI | ff_hot |  | extracted core | met | rxfe |
+| `jitter` | deterministic jitter over two PRBS7 periods at 622.08 Mb/s, 20 uA peak to peak | at most 0.2 UI | 0.01247 UI | ff_hot |  | extracted core | met | rxfe |
 | `link_typical` | bit errors of the whole channel, trim logic acting, over two PRBS7 periods | at most 0 bits | 0 bits | tt |  | extracted core | met | rxfe |
 | `link` | bit errors of the whole channel, trim logic acting, over two PRBS7 periods | at most 0 bits | 0 bits | tt |  | extracted core | met | rxfe |
 | `cmfb_pm` | phase margin of the Cherry-Hooper common-mode feedback loop | at least 60 deg | 72.83 deg | ss_cold |  | extracted core | met | rxfe |
 | `tia_pm` | phase margin of the shunt-feedback TIA loop | at least 60 deg | 73.66 deg | ss_cold |  | extracted core | met | rxfe |
 | `ch_pm` | phase margin of the Cherry-Hooper TIA stage's differential feedback loop | at least 60 deg | 81.75 deg | ss_hot |  | extracted core | met | rxfe |
 | `startup` | time from the end of the supply ramp until the channel holds its operating point | at most 1000 ns | 100.5 ns | ss_hot |  | extracted core | met | rxfe |
-| `offset_trimmed` | magnitude of the output offset after the trim search, photocurrent blanked | at most 12 mV | 3.909 mV | ss_cold, sample 10 | worst of 12 | extracted core | met | rxfe |
-| `dac_step` | largest output change between adjacent offset DAC codes | at most 8 mV | 7.1 mV | ss_hot, sample 10 | worst of 12 | extracted core | met | rxfe |
-| `offset_untrimmed` | output offset with the DAC's contribution at zero, mean and 3 sigma (reported) | none (reported) | -29.62 mV | ff_hot | 3sigma of 12 | extracted core | reported | rxfe |
+| `offset_trimmed` | magnitude of the output offset after the trim search, photocurrent blanked | at most 12 mV | 3.58 mV | ss_hot, sample 5 | worst of 12 | extracted core | met | rxfe |
+| `dac_step` | largest output change between adjacent offset DAC codes | at most 8 mV | 6.73 mV | ss_hot, sample 2 | worst of 12 | extracted core | met | rxfe |
+| `offset_untrimmed` | output offset with the DAC's contribution at zero, mean and 3 sigma (reported) | none (reported) | -32.01 mV | ff_cold | 3sigma of 12 | extracted core | reported | rxfe |
 | `power` | supply power of the channel, from a transient after start-up | at most 20 mW | 7.907 mW | tt |  | extracted core | met | rxfe |
-| `model_bandwidth` | model bandwidth against the transistors at the same corner | at most 10 % | 1.811 % | ff_hot |  | model | met | rxfe |
+| `model_bandwidth` | model bandwidth against the transistors at the same corner | at most 10 % | 1.813 % | ff_hot |  | model | met | rxfe |
 | `logic_bench` | failed checks of the trim logic's self-checking bench around the model | at most 0 | 0 | Icarus, no analog corner |  | RTL (Icarus) | met | rxfe |
 | `logic_reset` | outputs unknown after reset in Icarus | at most 0 | 0 | Icarus, no analog corner |  | RTL (Icarus) | met | rxfe |
 | `flow_violations` | routing and DRC violations of the trim logic's routed block | at most 0 | 0 | slow and fast corners |  | routed netlist (OpenROAD) | met | rxfe |
@@ -91,60 +91,62 @@ The run times after the table are wall times of single runs, eight at a time on 
 | `saturation_margin` | smallest Vds - Vdsat of every tail, load and pair in the signal path, at the corner's supply | at least 50 mV | 79.59 mV | ss_hot_rlow |  | extracted core | met | rxfe |
 | `output_common_mode` | common mode of outp and outn into the CDR, from the operating point | 0.85 to 1.35 V | 1.307 V | ff_hot |  | extracted core | met | rxfe |
 | `low_cutoff` | low -3 dB corner of the transimpedance with 10 uA of light, set by the average-photocurrent loop | 100 to 250 kHz | 113.9 kHz | ss_hot_rlow |  | extracted core | met | rxfe |
-| `light_offset` | output mean under 10 uA of steady light, average loop closed | at most 12 mV | 4.138 mV | ff_hot, sample 12 | worst of 12 | extracted core | met | rxfe |
+| `light_offset` | output mean under 10 uA of steady light, average loop closed | at most 12 mV | 3.266 mV | ss_hot, sample 12 | worst of 12 | extracted core | met | rxfe |
 | `light_range` | output mean under 50 uA of steady light, 100 mV below the corner's supply | at most 2 mV | 0.9793 mV | ss_hot |  | extracted core | met | rxfe |
 | `acquisition` | time from the light's start until the output mean stays within 2 mV, after the search and 20 us of dark, code one step off | at most 6 us | 4.641 us | ss_hot_rlow |  | extracted core | met | rxfe |
 | `dc_loop_pm` | phase margin of the average-photocurrent loop at 10 uA of light | at least 60 deg | 79.47 deg | ss_cold |  | extracted core | met | rxfe |
 | `tia_dummy_pm` | phase margin of the dummy TIA's own shunt-feedback loop | at least 60 deg | 72.56 deg | ss_hot_rlow |  | extracted core | met | rxfe |
 | `link_offset` | trimmed output offset in the link bench, after power-up and the search | at most 12 mV | 2.166 mV | ss_cold |  | extracted core | met | rxfe |
-| `latch_offset` | input offset of the trim latch in the channel, by a slow ramp at the buffer's outputs | at most 2 mV | 1.079 mV | ff_hot | sigma of 12 | extracted core | met | rxfe |
-| `latch_mean_offset` | mean input offset of the trim latch in the channel over the mismatch samples, so a systematic offset fails | -1 to 1 mV | -0.2635 mV | ff_cold | mean of 12 | extracted core | met | rxfe |
+| `latch_offset` | input offset of the trim latch in the channel, by a slow ramp at the buffer's outputs | at most 2 mV | 1.028 mV | ff_hot | sigma of 12 | extracted core | met | rxfe |
+| `latch_mean_offset` | mean input offset of the trim latch in the channel over the mismatch samples, so a systematic offset fails | -1 to 1 mV | 0.2909 mV | ss_hot | mean of 12 | extracted core | met | rxfe |
 | `half_step` | output shift of the DAC's half-step cell as a share of the median step | 0.4 to 0.6 | 0.4789 | ss_cold |  | extracted core | met | rxfe |
 | `startup_slow_ramp` | smallest tail current after a 1 ms supply ramp, as a share of its typical value | at least 50 % | 67.34 % | ss_cold |  | extracted core | met | rxfe |
-| `search_code` | distance of the searched code from the sample's own best code on its DAC staircase | at most 1 codes | 1 codes | tt, sample 4 | worst of 12 | extracted core | met | rxfe |
-| `dac_monotonic` | smallest output change between adjacent offset DAC codes, so a step of the wrong sign fails | at least 1 mV | 2.466 mV | ss_cold, sample 8 | worst of 12 | extracted core | met | rxfe |
+| `search_code` | distance of the searched code from the sample's own best code on its DAC staircase | at most 1 codes | 1 codes | tt, sample 7 | worst of 12 | extracted core | met | rxfe |
+| `dac_monotonic` | smallest output change between adjacent offset DAC codes, so a step of the wrong sign fails | at least 1 mV | 3.137 mV | ss_cold, sample 5 | worst of 12 | extracted core | met | rxfe |
 | `startup_tails` | smallest tail current at the end of the 1 us start-up, as a share of its typical value | at least 50 % | 67.34 % | ss_cold |  | extracted core | met | rxfe |
 | `startup_end` | largest difference of the channel's nodes at the end of the start-up run from its operating point | at most 2 mV | 0.02248 mV | ss_cold |  | extracted core | met | rxfe |
 | `offset_late_iref` | trimmed offset from a fixed -15 mV when iref arrives after the supply and reset follows it | at most 12 mV | 1.547 mV | ss_hot |  | extracted core | met | rxfe |
 | `light_search_offset` | trimmed dark offset when PRBS7 of 0 to 20 uA reaches the photodiode throughout the search, which the input switch blanks | at most 12 mV | 0.6516 mV | ff_cold |  | extracted core | met | rxfe |
+| `blank_oxide` | largest gate-to-drain, source or body voltage of the input switch's 1.8 V devices as blank rises and falls with the supply up, dark and under 50 uA | at most 1.95 V | 1.939 V | ff_cold |  | extracted core | met | rxfe |
 | `logic_reset_values` | outputs away from their reset values while rst_n is low, and restarts whose done is not at the 110th edge | at most 0 | 0 | Icarus, no analog corner |  | RTL (Icarus) | met | rxfe |
 | `flow_tree_setup_slack` | worst setup slack of the port paths with the budgets moved by the clock tree's latency | at least 0 ns | 6.503 ns | slow and fast corners |  | routed netlist (OpenROAD) | met | rxfe |
 | `flow_tree_hold_slack` | worst hold slack of the port paths with the budgets moved by the clock tree's latency | at least 0 ns | 0.334 ns | slow and fast corners |  | routed netlist (OpenROAD) | met | rxfe |
 | `model_transimpedance` | transimpedance of the real-number model at 1 MHz, from its fit at the corner | at least 66 dBohm | 70.29 dBohm | ss_hot_rlow |  | model | met | rxfe |
-| `model_transimpedance_error` | transimpedance of the model at 1 MHz in Icarus less the transistors' from ngspice's own measure at the same corner | -0.5 to 0.5 dB | -4.965e-05 dB | ff_hot |  | model | met | rxfe |
+| `model_transimpedance_error` | transimpedance of the model at 1 MHz in Icarus less the transistors' from ngspice's own measure at the same corner | -0.5 to 0.5 dB | -4.967e-05 dB | ff_hot |  | model | met | rxfe |
 | `model_noise` | output noise of the model in Icarus, signal off, against ngspice's onoise_total over 1 kHz to 10 GHz at the same corner | -10 to 10 % | 0.8195 % | ss_cold |  | model | met | rxfe |
 | `logic_cases` | cases that the trim logic's testbench checks around the model, so a bench that silently checks fewer fails | at least 749 cases | 749 cases | Icarus, no analog corner |  | RTL (Icarus) | met | rxfe |
 | `core_pm` | phase margin of the TIA stage's feedback loop, on the extracted core with its CMFB amplifier and its next stage as load | at least 60 deg | 81.87 deg | ss_hot |  | extracted | met | ch_core |
 
-Written by `doc/datasheet_table.py` from the sign-off runs of rxfe at commit b0caaf4203 (signoff 1.6c, PASS, 2026-12-22 21:39 UTC) and ch_core at commit b0caaf4203 (signoff 1.6c, PASS, 2026-12-22 21:16 UTC).
+Written by `doc/datasheet_table.py` from the sign-off runs of rxfe at commit c6dca898b1 (signoff 1.6c, PASS, 2026-12-23 07:58 UTC) and ch_core at commit c6dca898b1 (signoff 1.6c, PASS, 2026-12-23 06:58 UTC).
 
-Wall time of the benches in the run of rxfe, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 1203 s, with runs in parallel.
-
-| Bench | Runs | Total (s) | Longest (s) | Longest at |
-|---|---|---|---|---|
-| ac | 6 | 17.3 | 3.7 | ss_cold |
-| noise | 6 | 11.0 | 2.5 | tt |
-| loops | 6 | 26.3 | 7.8 | ff_cold |
-| startup | 6 | 65.7 | 15.0 | ss_cold |
-| startup_slow | 6 | 24.8 | 5.3 | tt |
-| power | 1 | 2.7 | 2.7 | tt |
-| dac | 66 | 448.5 | 15.4 | ff_cold |
-| trim | 60 | 2099.6 | 43.6 | ff_hot, sample 5 |
-| trim_late | 6 | 399.1 | 71.1 | ff_cold |
-| trim_light | 6 | 236.5 | 43.4 | ss_cold |
-| latch | 60 | 4253.9 | 93.6 | ff_hot, sample 9 |
-| light | 66 | 113.5 | 4.0 | tt |
-| acquire | 6 | 222.9 | 43.4 | ff_cold |
-| link | 6 | 1231.4 | 211.2 | ff_hot |
-| model | 6 | 154.4 | 37.8 | ff_cold |
-| logic | 1 | 94.4 | 94.4 | tt |
-| flow | 1 | 107.1 | 107.1 | tt |
-
-Wall time of the benches in the run of ch_core, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 2 s, with runs in parallel.
+Wall time of the benches in the run of rxfe, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 3413 s, with runs in parallel.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest at |
 |---|---|---|---|---|
-| core | 5 | 4.3 | 1.0 | tt |
+| ac | 6 | 45.5 | 11.4 | ff_cold |
+| noise | 6 | 26.2 | 6.1 | ss_cold |
+| loops | 6 | 89.3 | 27.8 | ff_cold |
+| startup | 6 | 227.0 | 45.4 | ff_hot |
+| startup_slow | 6 | 52.1 | 9.2 | ss_cold |
+| power | 1 | 4.7 | 4.7 | tt |
+| dac | 66 | 1097.6 | 42.8 | ff_cold, sample 3 |
+| trim | 60 | 6288.0 | 152.8 | tt, sample 2 |
+| trim_late | 6 | 799.1 | 138.2 | tt |
+| trim_light | 6 | 528.8 | 93.0 | ss_cold |
+| blank_stress | 6 | 664.5 | 117.7 | ss_cold |
+| latch | 60 | 11343.3 | 239.5 | ss_hot, sample 1 |
+| light | 66 | 132.8 | 3.1 | ff_cold, sample 8 |
+| acquire | 6 | 415.0 | 77.5 | ss_hot |
+| link | 6 | 4586.6 | 803.5 | ss_hot_rlow |
+| model | 6 | 305.2 | 73.8 | ff_cold |
+| logic | 1 | 157.0 | 157.0 | tt |
+| flow | 1 | 131.0 | 131.0 | tt |
+
+Wall time of the benches in the run of ch_core, from the file times of each run's command line and log, as ngspice printed no time of its own. The whole spec check took 5 s, with runs in parallel.
+
+| Bench | Runs | Total (s) | Longest (s) | Longest at |
+|---|---|---|---|---|
+| core | 5 | 9.4 | 2.4 | ff_cold |
 <!-- figures:end -->
 
 In the figure table the `peaking` row is taken in the dark, and under light the specification's peaking of at most 1 dB fails (the average loop's rise of 1.1 to 2.3 dB near 0.7 MHz at tt under 10 to 50 uA), as on the pending list.
@@ -156,14 +158,14 @@ The untrimmed offset is the mean output at code 7 with `half` off and code 8 wit
 <!-- offset:begin -->
 | Corner | Samples | Mean (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Samples from, to (mV) |
 |---|---|---|---|---|---|
-| tt | 12 | -1.5 | -29.3 | +26.3 | -20.7 to +9.8 |
-| ss_cold | 12 | -1.1 | -27.4 | +25.1 | -20.0 to +9.6 |
-| ss_hot | 12 | -1.5 | -29.3 | +26.2 | -20.9 to +9.7 |
-| ff_cold | 12 | -1.4 | -29.1 | +26.3 | -20.5 to +9.9 |
-| ff_hot | 12 | -1.8 | -29.6 | +26.0 | -20.5 to +9.1 |
+| tt | 12 | -1.8 | -31.9 | +28.2 | -12.9 to +24.0 |
+| ss_cold | 12 | -1.6 | -31.6 | +28.4 | -12.1 to +24.0 |
+| ss_hot | 12 | -1.7 | -31.7 | +28.4 | -12.8 to +24.0 |
+| ff_cold | 12 | -2.0 | -32.0 | +28.0 | -12.9 to +23.8 |
+| ff_hot | 12 | -2.1 | -30.6 | +26.4 | -12.9 to +22.6 |
 <!-- offset:end -->
 
-Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). How far the search leaves each sample from zero is the row `offset_trimmed`, and how far from its own best code on its staircase the row `search_code`. The trimmed offset, 3.9 mV at worst, is taken with `blank` high. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV.
+Every sample lies within the DAC's reach, which is 7.5 times the smallest step. At ff_cold and ff_hot the steps are smallest, and a part at three sigma would lie 2 to 4 mV beyond the reach and end that far past the last code, still inside the 12 mV limit (design note on the DAC's reach). How far the search leaves each sample from zero is the row `offset_trimmed`, and how far from its own best code on its staircase the row `search_code`. The trimmed offset, 3.6 mV at worst, is taken with `blank` high. In the dark with `blank` low, the output moves by up to 7.7 mV at ff_hot and reaches, in some samples exceeds, the 12 mV.
 
 ## Model
 
@@ -174,11 +176,11 @@ The `model` bench simulates the channel's cells at the corner it runs at (dark A
 <!-- model:begin -->
 | Corner | Zt, model and transistors (dBOhm) | Bandwidth, model and transistors (MHz) | Bandwidth error (%) | f0 (GHz) | Q | Real pole (GHz) | Low cutoff (kHz) | Output noise to 10 GHz, model and transistors (mV) | Sink range (uA) | Latch offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 73.55 / 73.55 | 847.0 / 843.5 | 0.42 | 0.983 | 0.665 | 2.14 | 149.5 | 1.540 / 1.529 | 82.5 | -0.009 |
-| ss_cold | 73.91 / 73.91 | 804.1 / 798.2 | 0.74 | 0.762 | 0.769 | 3.33 | 168.1 | 1.356 / 1.345 | 72.1 | +0.260 |
-| ss_hot | 74.73 / 74.73 | 703.6 / 699.5 | 0.59 | 0.750 | 0.698 | 2.16 | 124.5 | 1.702 / 1.690 | 66.1 | +0.011 |
-| ff_cold | 72.21 / 72.21 | 1024.9 / 1021.5 | 0.33 | 1.457 | 0.655 | 1.55 | 191.7 | 1.330 / 1.322 | 106.0 | -0.008 |
-| ff_hot | 72.19 / 72.19 | 784.5 / 799.0 | 1.81 | 1.434 | 0.757 | 0.80 | 131.7 | 1.511 / 1.500 | 94.8 | +0.008 |
+| tt | 73.55 / 73.55 | 846.9 / 843.4 | 0.42 | 0.983 | 0.665 | 2.14 | 149.5 | 1.540 / 1.529 | 82.5 | -0.009 |
+| ss_cold | 73.91 / 73.91 | 804.0 / 798.2 | 0.74 | 0.762 | 0.769 | 3.33 | 168.1 | 1.356 / 1.345 | 72.1 | +0.260 |
+| ss_hot | 74.73 / 74.73 | 703.6 / 699.4 | 0.59 | 0.750 | 0.698 | 2.16 | 124.5 | 1.702 / 1.690 | 66.1 | +0.011 |
+| ff_cold | 72.21 / 72.21 | 1024.8 / 1021.5 | 0.33 | 1.457 | 0.655 | 1.55 | 191.7 | 1.330 / 1.322 | 106.0 | -0.008 |
+| ff_hot | 72.19 / 72.19 | 784.5 / 798.9 | 1.81 | 1.434 | 0.757 | 0.80 | 131.7 | 1.511 / 1.500 | 94.8 | +0.008 |
 | ss_hot_rlow | 70.29 / 70.29 | 880.7 / 876.6 | 0.47 | 0.886 | 0.749 | 2.32 | 113.8 | 1.373 / 1.363 | 83.8 | +0.006 |
 <!-- model:end -->
 

@@ -19,7 +19,7 @@ python3 benches/crossings.py ac loops dac latch startup light acquire
 
 ## Results
 
-Channel with the Cherry-Hooper core extracted and every other block on its schematic, nominal devices. Every row that these benches feed was met at every crossing.
+Channel with the Cherry-Hooper core extracted and every other block on its schematic, nominal devices. Every row that these benches feed was met at every crossing. The input switch's row comes from `python3 benches/crossings.py blank_stress`, run once with the switch's present gate drive (design note on the oxide stress of the gate kick).
 
 | Figure | Row's limit | ss_cold | ss_cold_rlow | ss_hot_rlow | ff_hot_lowv | ff_cold_rhigh | tt_cold_lowv |
 |---|---|---|---|---|---|---|---|
@@ -39,6 +39,7 @@ Channel with the Cherry-Hooper core extracted and every other block on its schem
 | Output mean under 50 uA, 100 mV lower (mV) | at most 2 | 0.64 | 0.73 | 0.89 | 0.97 | 0.52 | 0.62 |
 | Acquisition (us) | at most 6 | 3.49 | 3.30 | 4.64 | 3.45 | 2.77 | 3.07 |
 | DAC step, nominal (mV) | at most 8 | 5.15 | 3.27 | 3.47 | 4.17 | 6.67 | 4.70 |
+| Largest thin-oxide voltage of the input switch at the edges of `blank` (V) | at most 1.95 | 1.76 | 1.76 | 1.76 | 1.75 | 1.94 | 1.75 |
 
 The lowest TIA margin, 63.9 deg for the dummy, is at ss_cold_rlow, where the inverter is slow and RF is low. The lowest saturation margin, 60 mV, belongs to the average loop's tail at the same crossing.
 
