@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blank_stress_post as post  # noqa: E402
 import measure  # noqa: E402
+import test_posts  # noqa: E402
 
 NETLIST = """\
 ** a cut-down switch cell
@@ -63,21 +63,12 @@ def write_run(path, t, columns, drop=None):
 
 
 def run_post(folder, netlist):
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "blank_stress_post.py"), str(netlist)],
-        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
+    return test_posts.run_post("blank_stress_post.py", folder, str(netlist))
 
 
 def figures_of(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return figures
+    # the post also prints where its largest figure was, on a line of its own
+    return test_posts.figures_of("\n".join(line for line in stdout.splitlines() if " = " in line))
 
 
 # Devices from the netlist
