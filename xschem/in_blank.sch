@@ -47,7 +47,7 @@ C {lab_pin.sym} 500 -90 0 1 {name=l17 lab=blank_n}
 C {lab_pin.sym} 480 -120 0 0 {name=l18 lab=vss}
 T {100 kOhm with CK: late crosses the NOR's
 trip about 4 ns after blank falls, once MK
-has the gate within a millivolt of vss} 560 -140 0 0 0.2 0.2 {}
+has the gate within a few mV of vss} 560 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 40 0 0 {name=MH L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 10 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 480 40 0 0 {name=l20 lab=blank_n}

@@ -33,7 +33,7 @@ The pad sits at the TIA's trip point, 0.94 V at ss_cold to 1.13 V at ff_hot. An 
 
 With its gate tied to a driven node, MS's gate capacitance (0.56 pF at W = 200 µm) would load `pad` and `tia` directly. A 40 µm switch driven that way already lost 39 to 47% of bandwidth. So the gate is fed through 200 kΩ and floats at signal frequencies, where its capacitance only couples `pad` to `tia`. A larger resistor adds more of its own capacitance than it saves in noise (1 MΩ cost another 1.7% of bandwidth and 0.5% of noise at ss_hot), and 100 kΩ adds its noise current.
 
-A 200 kΩ gate is slow (150 ns), so two devices drive it at the edges. When `blank` falls, a one-shot raises MK's gate (`kick`) to `vdd`, and MK pulls the switch gate to `vss` in about 2 ns. The one-shot is a NOR of `blank` and `late`, a copy of `blank_n` delayed by RK and CK, so `kick` stays high until `late` crosses the NOR's trip 3 to 6 ns later, when the switch gate is within a millivolt of `vss`. Every node of the gate drive swings between the rails, so a rise or fall of `blank` with the supply up puts at most the supply and the edges' overshoot across any thin oxide of the cell, 1.94 V at ff_cold against the row `blank_oxide`'s 1.95 V (design note on the oxide stress of the gate kick). While `blank` is high, MH holds the gate at `vdd`, so the gate's coupling from pad to tia is shorted to a supply during the search.
+A 200 kΩ gate is slow (150 ns), so two devices drive it at the edges. When `blank` falls, a one-shot raises MK's gate (`kick`) to `vdd`, and MK pulls the switch gate to `vss` in about 2 ns. The one-shot is a NOR of `blank` and `late`, a copy of `blank_n` delayed by RK and CK, so `kick` stays high until `late` crosses the NOR's trip 3 to 6 ns later, when the switch gate is within a few millivolts of `vss`. Every node of the gate drive swings between the rails, so a rise or fall of `blank` with the supply up puts at most the supply and the edges' overshoot across any thin oxide of the cell, 1.94 V at ff_cold against the row `blank_oxide`'s 1.95 V (design note on the oxide stress of the gate kick). While `blank` is high, MH holds the gate at `vdd`, so the gate's coupling from pad to tia is shorted to a supply during the search.
 
 The dump node has to sit close to the TIA's input, because the pad's 300 fF returns its charge to the TIA when the switch closes again. A replica inverter with its input and output tied, a quarter of the TIA's devices, sits at the same trip point at every corner. It is switched on by its PMOS header only while `blank` is high, so in operation `dump` falls towards `vss` and MD stays firmly off. With 10 µA of light the pad sits about 17 mV below `tia_in` at tt just before the switch closes, about 5 fC on 310 fF.
 

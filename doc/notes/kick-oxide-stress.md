@@ -10,7 +10,7 @@ The first gate drive of `in_blank` coupled `blank_n` onto MK's gate (`kick`) thr
 
 MK's gate is now driven by a NOR of `blank` and `late`, where `late` is `blank_n` delayed by RK and CK. When `blank` falls, `kick` goes to `vdd` until `late` crosses the NOR's trip, and at every other time the NOR holds it at `vss`.
 
-With RK at 200 kΩ the kick lasted about 8 ns at tt. Its falling edge then coupled through MK's gate-to-drain capacitance into the floating switch gate (−4 mV), and that charge went through the switch's gate capacitance into the TIA, a dip of 10 mV at 8.5 ns, which moved the release to 2 mV from 5.2 to 9.1 ns in the dark at tt. With RK at 100 kΩ the kick ends about 4 ns after `blank` falls at tt (3 to 6 ns over the corners), once the switch gate is within a millivolt of `vss` and while the TIA is still returning the switch's own charge, so the dip merges with that recovery. A 4 µm MK instead of 6 µm gave releases 0.02 to 0.18 ns shorter at the five corners where it was run, but a slower pull-down, and was not taken.
+With RK at 200 kΩ the kick lasted about 8 ns at tt. Its falling edge then coupled through MK's gate-to-drain capacitance into the floating switch gate (−4 mV), and that charge went through the switch's gate capacitance into the TIA, a dip of 10 mV at 8.5 ns, which moved the release to 2 mV from 5.2 to 9.1 ns in the dark at tt. With RK at 100 kΩ the kick ends about 4 ns after `blank` falls at tt (3 to 6 ns over the corners), once the switch gate is within a few millivolts of `vss` and while the TIA is still returning the switch's own charge, so the dip merges with that recovery. A 4 µm MK instead of 6 µm gave releases 0.02 to 0.18 ns shorter at the five corners where it was run, but a slower pull-down, and was not taken.
 
 ## Figures
 
