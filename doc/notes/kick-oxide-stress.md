@@ -27,4 +27,6 @@ From `signoff sim signoff/rxfe.toml blank_stress --corner X` on the channel's sc
 
 What is left above the supply is the edges' own overshoot. At ff_cold `blank` itself overshoots to 1.94 V at the start of its fall, as the kit inverter's input edge couples through to its output, and `kick` dips 50 mV below `vss` through MNK's gate-to-drain capacitance while the switch gate is still near `vdd`. At the crossings (`python3 benches/crossings.py blank_stress`, once, outside CI) the largest is 1.94 V at ff, 1.89 V, −40 C with the passives high, where the first gate drive gave 2.94 V (the same command before the fix), and 1.75 to 1.76 V at the other three crossings.
 
+A copy of `blank_stress` run once outside CI, at tt, ff_cold and ss_cold, ramped the supply and `iref` up over 1 µs with `blank` high and 50 µA of light, lowered `blank` at 1.5 µs and powered down over 1 µs from 2 µs. No thin oxide of either copy of the cell saw more than the supply during either ramp (1.80, 1.89 and 1.71 V, on MPL's gate to body and MH's gate to drain), and the fall of `blank` gave 1.84, 1.93 and 1.75 V, as in `blank_stress`. That copy is not kept as a bench.
+
 The release is longer at ss_cold and ss_hot, where the kick ends after the TIA has recovered and its small dip is the last excursion past 2 mV, but stays under 7 ns against two clock cycles (25.7 ns). MK's gate sits at `vss` in operation either way, so the small-signal rows do not move. In the sign-off run of commit c6dca898b1 (`.ci/run` on a clean clone) every row without mismatch samples matches the run of commit b0caaf4203 to the printed digits or nearly (699.4 against 699.5 MHz at ss_hot, 0.1725 µA of noise at ss_hot_rlow in both). The four new devices shift the fixed-seed mismatch draws of the devices netlisted after them, so the sampled rows now have other samples, with the offset after trim at 3.58 mV at worst against 3.91 mV, and every row still met.
